@@ -1,0 +1,82 @@
+* thicap ac: pole, peaking and z offset in both ranges, and the low-range pole with input DC
+
+.include netlist/thicap.spice
+
+* SUPPLIES
+Vdd vdd 0 'vdd'
+Vss vss 0 0
+Vref refsrc 0 'vdd/2'
+
+* Each copy has its own 100 Ohm to the reference, because a shared one would
+* couple their signal currents.
+
+* LOW RANGE
+Vinl srcl 0 dc 'vdd/2' ac 1
+Rsl srcl inl 1k
+Ibl vdd ibl 10u
+Vrl rgl 0 0
+Rrl rgl rangel 1k
+Cll outl 0 2p
+Rrefl refsrc refl 100
+Xlow inl outl refl ibl rangel vdd vss thicap
+
+* HIGH RANGE
+Vinh srch 0 dc 'vdd/2' ac 1
+Rsh srch inh 1k
+Ibh vdd ibh 10u
+Vrh rgh 0 'vdd'
+Rrh rgh rangeh 1k
+Clh outh 0 2p
+Rrefh refsrc refh 100
+Xhigh inh outh refh ibh rangeh vdd vss thicap
+
+* LOW RANGE, INPUT DC AT THE ENDS OF THE SWING
+Vinm srcm 0 dc 'vdd/2-19m' ac 1
+Rsm srcm inm 1k
+Ibm vdd ibm 10u
+Vrm rgm 0 0
+Rrm rgm rangem 1k
+Clm outm 0 2p
+Rrefm refsrc refm 100
+Xlowm inm outm refm ibm rangem vdd vss thicap
+
+Vinp srcp 0 dc 'vdd/2+25m' ac 1
+Rsp srcp inp 1k
+Ibp vdd ibp 10u
+Vrp rgp 0 0
+Rrp rgp rangep 1k
+Clp outp 0 2p
+Rrefp refsrc refp 100
+Xlowp inp outp refp ibp rangep vdd vss thicap
+
+.control
+save outl outh outm outp refl refh refm refp xlow.xloop.z xhigh.xloop.z xlowm.xloop.z xlowp.xloop.z
+op
+let zoff_low_mv = 1000*(v(xlow.xloop.z)-v(refl))
+let zoff_high_mv = 1000*(v(xhigh.xloop.z)-v(refh))
+let zoff_low_dcm19_mv = 1000*(v(xlowm.xloop.z)-v(refm))
+let zoff_low_dcp25_mv = 1000*(v(xlowp.xloop.z)-v(refp))
+print zoff_low_mv zoff_high_mv zoff_low_dcm19_mv zoff_low_dcp25_mv
+
+ac dec 100 1k 100meg
+let gl = db(v(outl))
+let gh = db(v(outh))
+let gm = db(v(outm))
+let gp = db(v(outp))
+meas ac fl when gl=-3.0103 > /dev/null
+meas ac fh when gh=-3.0103 > /dev/null
+meas ac fm when gm=-3.0103 > /dev/null
+meas ac fp when gp=-3.0103 > /dev/null
+meas ac pkl max gl > /dev/null
+let gl0 = gl[0]
+let gh0 = gh[0]
+meas ac pkh max gh > /dev/null
+let f3db_low_khz = fl/1000
+let f3db_high_khz = fh/1000
+let f3db_low_dcm19_khz = fm/1000
+let f3db_low_dcp25_khz = fp/1000
+let peaking_low_db = pkl - gl0
+let peaking_high_db = pkh - gh0
+print f3db_low_khz f3db_high_khz f3db_low_dcm19_khz f3db_low_dcp25_khz peaking_low_db peaking_high_db
+.endc
+.end
