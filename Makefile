@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlist typical test unit signoff corners mismatch crossing clean
+.PHONY: all netlist typical test unit signoff corners mismatch crossing dcsweep clean
 
 all: netlist typical
 
@@ -52,7 +52,10 @@ mismatch: netlist
 	$(SIGNOFF) sim signoff/thicap.toml ac --corner ss_cold,ff_hot,ff_cold,ss_hot -j $(JOBS) --out build/mismatch
 
 crossing: netlist
-	$(SIGNOFF) sim signoff/thicap.toml ac step thd --corner ff_hot --at vdd=3.0 --samples 0 -j $(JOBS) --out build/crossing
+	$(SIGNOFF) sim signoff/thicap.toml ac thd noise stability --corner ff_hot --at vdd=3.0 --samples 0 -j $(JOBS) --out build/crossing
 
 clean:
 	rm -rf build
+
+dcsweep: netlist
+	$(SIGNOFF) sim signoff/thicap.toml dcsweep --corner ss_cold --samples 0 -j $(JOBS) --out build/dcsweep

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit existed, and a second reading of the plan and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists of this tree, at the five corners. Other runs are named where they are used.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR-1
+     - A triode with its well on ``ref`` conducts k(V_ov v + (n/2) v²). At ss_cold, 20 mVpp at 10 kHz gives about -40 dBc at ``out``.
+     - misses thd_low
+     - Confirmed on the first cut: -40.6 dBc at ss_cold with the well on ``ref``. The first finger's well now sits on z, which leaves 1 - n/2 of the square term. The replica and the second finger stay on ``ref``. On this tree the well on ``ref`` gives -41.5 dBc at ss_cold and the well on z gives -56.3 dBc (thd bench at each corner, the first on a copy with the well moved back).
+     - thd_low at five corners (CI, -55.8 dBc worst). Leaf DC sweep at ss_cold (``make dcsweep``): a1 = -5.97, a2 = 17.2 /V, a3 = -43.2 /V², incremental gain 1.43 times its mid value at -44.8 mV and half of it at -129 mV.
+   * - DR-2
+     - Steps of 10 mV move z by 66 mV and the triode conductance by 20 %, so a pole read from such steps is off by up to 15 %.
+     - misses function_low
+     - The step bench reads the pole from 1 mV steps, as the mean of both edges. Overshoot comes from 20 mV steps.
+     - Step against ac (CI): 96.4 against 97.7 kHz at tt (-1.3 %), 106.3 against 107.9 kHz at ff_cold (-1.4 %). The estimator runs on a linear RC of known pole in ``tests/test_steppole.py``.
+   * - DR-3
+     - The buffer's output resistance lies in series with C and lowers the high-range pole by 3 to 9 %. A model with an ideal buffer misses model_pole_high.
+     - misses model_pole_high
+     - The model will carry r_o, the z pole and the buffer's DC level, all from the leaf cells. The model is not built yet.
+     - Listed in ``signoff/pending``.
+   * - DR-4
+     - In the low range the opened loop is a band-pass that rises through unity near 140 kHz at a large lead. A margin read at the first crossing cannot fail.
+     - stability_low cannot fail
+     - The margin is read at the last falling unity crossing, and the crossover is printed.
+     - ``tests/test_phasemargin.py``: a band-pass loop with a 30 degree margin, two falling crossings in both orders, a loop that stays below unity. Stability bench (CI): 83.7 degrees at 5.5 MHz at tt, 77.7 degrees worst (ff_cold).
+   * - DR-5
+     - A DC level at z moves b by n v0 / V_ov. Input DC, the replica current in the ``ref`` source and the offset at z each move the low pole by 5 to 10 %.
+     - can miss f3db_low
+     - An offset servo holds z at ``ref`` (see the second review). The replica runs at 2 uA. The input limit of ±2 mV is dropped.
+     - ac prints z - ref (CI): -1.8 to -0.8 mV over the corners, and own rows hold it within ±10 mV, also over 20 seeds.
+   * - DR-6
+     - Corner shifts add linearly, and rppd rises with temperature, so the pole's extremes lie where the passives and temperature push the same way.
+     - misses f3db_low at a crossing
+     - Five corners. Every row runs at each, and mismatch runs at the outer four as own rows.
+     - CI: 79.8 to 124.5 kHz and 323.7 to 477.6 kHz. Crossing of fast transistors at 125 C with 3.0 V (``make crossing``): 124.1 and 471.0 kHz, THD -61.2 dBc.
+   * - DR-7
+     - At ss_cold the loop gain reaches 6. A z pole near 10 MHz, the w pole near 30 MHz and a mirror pole leave 42 to 44 degrees.
+     - misses stability_low
+     - Cz of 1 pF puts the z pole near 1.3 MHz at tt. The stability bench keeps the real replica on vc.
+     - Stability bench (CI): at ss_cold 80.1 degrees, crossover 6.0 MHz, z pole 1.36 MHz.
+   * - DR-8
+     - Entering the high range, the second finger's gate joins vc from a rail, and charge sharing lifts vc and switches the triode off for microseconds.
+     - degrades settle_to_high
+     - The second finger is short, vc carries 1 pF, and its gate switch is break-before-make through a slow rising edge on hi_b. The finger is held off at ``ref`` rather than at vdd, which cuts the swing on its gate from about 3 V to 1.3 V.
+     - Toggle bench (CI): vc moves 24 mV at tt (0.413 to 0.437 V), settling 0.61 us to the high range and 0.99 us worst.
+   * - DR-9
+     - At 3.6 V the inverters and switches see more than the 3.3 V gate-source maximum of the process specification.
+     - reliability
+     - The supply range is the specification's, so no circuit change. It is stated in the README.
+     - The run at 3.6 V with the kit's SOA checks on is not made yet; listed in ``signoff/pending``.
+   * - DR-10
+     - On the plan's budgets the dynamic range is 41 to 44 dB, short of the 52 dB stretch row.
+     - stretch row
+     - The well on z lowers THD at 20 mVpp to about -56 dBc, which raises the largest input at -40 dBc. The model will measure it.
+     - Listed in ``signoff/pending`` with the model.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R2-1
+     - A steady shunt current puts DC on the input. In the low range z moves by about b times that DC, and the triode's conductance with it. On the first cut, 19 mV below ``ref`` gave 47.5 kHz at ss_cold and 25 mV above gave 154.3 kHz at ff_hot (ac bench at each corner, before the servo).
+     - misses f3db_low
+     - Offset servo at z: a weak-inversion pair senses z - ref into a 7.5 pF integrator, which steers a degenerated PMOS against a fixed 4 uA sink at z. Its loop crosses unity near 0.4 kHz, so the multiplier is whole from a few kHz up.
+     - Own rows f3db_low_dc_minus and f3db_low_dc_plus (CI): 80.2 to 124.9 kHz, within 0.5 % of the pole at ``ref``. Servo phase margin 89 degrees (own row stability_servo).
+   * - R2-2
+     - The offset term of b is about 15 % at ff_cold, not 4 %, and no mismatch run covers the corners where the pole is extreme.
+     - can miss f3db_low
+     - The servo removes the offset term: z - ref over 20 seeds has a sigma of 1.2 to 1.5 mV, against 4.7 mV on the first cut (ac bench, 20 seeds at tt, before the servo). Mismatch runs at the four outer corners as own rows.
+     - Own rows f3db_low_mismatch_ends and f3db_high_mismatch_ends (CI): 78.8 to 128.5 kHz and 320.5 to 482.2 kHz over 80 seeded runs.
+   * - R2-3
+     - Only f3db_low is judged on the extracted layout, though most rows call for extraction. Drawn wiring of 0.8 pF over the estimate would move the high pole by 4 % and the low pole by 1 %.
+     - can miss f3db_high after layout
+     - Once the filter is drawn, the ac, step, thd, noise and toggle rows and the mismatch rows go into the drawn-cell configuration with unchanged limits. The layout is not drawn yet.
+     - Listed in ``signoff/pending``.
