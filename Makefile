@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlist typical test unit signoff corners mismatch crossing dcsweep clean
+.PHONY: all netlist typical test unit signoff corners mismatch crossing dcsweep plots clean
 
 all: netlist typical
 
@@ -53,6 +53,11 @@ mismatch: netlist
 
 crossing: netlist
 	$(SIGNOFF) sim signoff/thicap.toml ac thd noise stability --corner ff_hot --at vdd=3.0 --samples 0 -j $(JOBS) --out build/crossing
+
+# Datasheet plot, written by doc/plot_response.py from the ac testbench
+plots: netlist
+	$(SIGNOFF) sim signoff/thicap.toml ac --samples 0 -j $(JOBS) --out build/plots
+	$(PYTHON) doc/plot_response.py build/plots/spec/ac doc/response.png
 
 clean:
 	rm -rf build

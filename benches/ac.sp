@@ -78,5 +78,21 @@ let f3db_low_dcp25_khz = fp/1000
 let peaking_low_db = pkl - gl0
 let peaking_high_db = pkh - gh0
 print f3db_low_khz f3db_high_khz f3db_low_dcm19_khz f3db_low_dcp25_khz peaking_low_db peaking_high_db
+
+* STOPBAND
+* Above the z pole the multiplier fades and the buffer's output resistance,
+* in series with C, sets a floor on the response, so its highest point from
+* ten times the nominal pole up to 100 MHz is printed for the datasheet.
+meas ac sbl max gl from=1meg to=100meg > /dev/null
+meas ac sbh max gh from=4meg to=100meg > /dev/null
+let stopband_low_db = sbl
+let stopband_high_db = sbh
+print stopband_low_db stopband_high_db
+
+* RESPONSE FOR THE DATASHEET PLOT
+let freq = real(frequency)
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt freq gl gh
 .endc
 .end

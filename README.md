@@ -41,6 +41,10 @@ All figures are from `signoff run signoff/thicap.toml` on the schematic netlists
 
 The project adds rows of its own: the low-range pole with the input 19 mV below and 25 mV above `ref` (80.2 to 124.9 kHz over the corners, within 0.5 % of the pole at `ref`), mismatch at ff_cold and ss_hot, where the pole sits at the ends of its window, and the DC at z (-1.8 to -0.8 mV over the corners, -3.4 to 0.9 mV over 20 seeds at tt).
 
+![Response over the five corners](doc/response.png)
+
+The plot is written by `make plots` (ac testbench at each corner, schematic). Above about 1 MHz the response levels off between -15 and -18 dB until about 20 MHz, and falls again above. Above the z pole the multiplier fades, and the buffer's output resistance of about 3 kOhm, in series with C, then forms a divider with R1. The ac testbench prints the highest point of this shelf (stopband_low_db from 1 MHz, stopband_high_db from 4 MHz, -15.3 and -15.6 dB at worst in the same run). The specification sets no stopband row, so the shelf gates nothing, but the sampling rate behind the filter must keep its aliases where this attenuation is enough. A larger buffer current lowers the shelf only slowly (3 dB for twice the current).
+
 The supply current at the fastest corner (ff_cold, 3.6 V) is 0.399 mA, from the toggle testbench of the same run. At 3.6 V the range inverters and switches see more than the 3.3 V gate-source maximum of the process specification. The supply range is the specification's, so this is stated here and no circuit change is made.
 
 ## Ports
