@@ -36,7 +36,7 @@ With a servo crossover of 1.5 kHz, the output rose about 1 % past its final valu
 THD with the triode well on ref
 -------------------------------
 
-The thd bench on the first cut gave -40.6 dBc at ss_cold with the first finger's well on ``ref``, short of the -41 dBc that the plan asks before the well moves. With the well on z, the square term of the triode drops from n/2 to 1 - n/2, and the thd bench gave -53.4 dBc there, with the first version of the servo in place. On this tree the two wells give -41.5 and -56.3 dBc at ss_cold. The replica and the second finger keep their wells on ``ref``, and the pole moves by less than 0.2 %.
+The thd bench on the first cut gave -40.6 dBc at ss_cold with the first finger's well on ``ref``, short of the -41 dBc that the thicap architecture (Budgets, triode linearity) sets before the well moves. With the well on z, the square term of the triode drops from n/2 to 1 - n/2, and the thd bench gave -53.4 dBc there, with the first version of the servo in place. On this tree the two wells give -41.5 and -56.3 dBc at ss_cold. The replica and the second finger keep their wells on ``ref``, and the pole moves by less than 0.2 %.
 
 Testbench copies sharing one reference resistor
 -----------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any circuit existed, and a second reading of the plan and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists of this tree, at the five corners. Other runs are named where they are used.
+The thicap architecture was reviewed by reading before any circuit existed, and a second reading of it and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists of this tree, at the five corners. Other runs are named where they are used.
 
 First review
 ------------
@@ -61,7 +61,7 @@ First review
      - The supply range is the specification's, so no circuit change. It is stated in the README.
      - The run at 3.6 V with the kit's SOA checks on is not made yet; listed in ``signoff/pending``.
    * - DR-10
-     - On the plan's budgets the dynamic range is 41 to 44 dB, short of the 52 dB stretch row.
+     - On the first budgets the dynamic range is 41 to 44 dB, short of the 52 dB stretch row.
      - stretch row
      - The well on z lowers THD at 20 mVpp to about -56 dBc, which raises the largest input at -40 dBc. The model will measure it.
      - Listed in ``signoff/pending`` with the model.

@@ -24,8 +24,8 @@ All figures are from `signoff run signoff/thicap.toml` on the schematic netlists
 |---|---|---|---|---|
 | -3 dB frequency, low range | 70 to 135 kHz | 97.7 kHz | 79.8 kHz (ss_cold), 124.5 kHz (ff_hot) | schematic |
 | -3 dB frequency, high range | 300 to 520 kHz | 390.9 kHz | 323.7 kHz (ss_cold), 477.6 kHz (ff_hot) | schematic |
-| Same, 20-seed mismatch, low range | 70 to 135 kHz | 96.7 to 101.3 kHz | 86.4 kHz (ss_hot), 112.3 kHz (ff_cold) | schematic |
-| Same, 20-seed mismatch, high range | 300 to 520 kHz | 387.4 to 395.9 kHz | 326.5 kHz (ss_hot), 464.1 kHz (ff_cold) | schematic |
+| Same, 20-seed mismatch, low range | 70 to 135 kHz | 96.7 to 101.3 kHz | 78.8 kHz (ss_cold), 128.5 kHz (ff_hot) | schematic |
+| Same, 20-seed mismatch, high range | 300 to 520 kHz | 387.4 to 395.9 kHz | 320.5 kHz (ss_cold), 482.2 kHz (ff_hot) | schematic |
 | Pole from a transient, low range | 90 to 110 kHz at tt, 70 to 135 kHz | 96.4 kHz | 78.4 kHz (ss_cold) | schematic |
 | Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 389.1 kHz | 321.4 kHz (ss_cold) | schematic |
 | Passband peaking, low / high range | 1 dB or less | 0.001 / 0 dB | 0.002 dB | schematic |
@@ -39,7 +39,7 @@ All figures are from `signoff run signoff/thicap.toml` on the schematic netlists
 | Phase margin, offset servo loop | 45 deg or more | 89.3 deg | 89.2 deg (ss_hot) | schematic |
 | Model pole against transistors | within 5 % | not built | | model |
 
-The project adds rows of its own: the low-range pole with the input 19 mV below and 25 mV above `ref` (80.2 to 124.9 kHz over the corners, within 0.5 % of the pole at `ref`), mismatch at ff_cold and ss_hot, where the pole sits at the ends of its window, and the DC at z (-1.8 to -0.8 mV over the corners, -3.4 to 0.9 mV over 20 seeds at tt).
+The project adds rows of its own: the low-range pole with the input 19 mV below and 25 mV above `ref` (80.2 to 124.9 kHz over the corners, within 0.5 % of the pole at `ref`), mismatch at the four outer corners, where the pole sits at the ends of its window (the worst-corner column above comes from these rows), and the DC at z (-1.8 to -0.8 mV over the corners, -3.4 to 0.9 mV over 20 seeds at tt).
 
 ![Response over the five corners](doc/response.png)
 
@@ -77,7 +77,7 @@ make          # netlist the leaf cells into build/ and print every figure at tt
 make test     # the project's own tests, then signoff run on each configuration
 ```
 
-`make corners`, `make mismatch` and `make crossing` are longer runs that are recorded in `doc/`.
+`make crossing` (fast transistors at 125 C with 3.0 V), `make dcsweep` (leaf-cell DC sweep at ss_cold) and `make plots` are runs made by hand, and their results are quoted above and in `doc/design_review.rst`. `make corners` and `make mismatch` print every bench at the outer corners, without and with mismatch, while designing.
 
 The project needs these tools: ngspice 45 with OSDI, xschem, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. This tree ends SIGNOFF OPEN, because the model and the drawn layout are still on `signoff/pending`.
 
