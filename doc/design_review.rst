@@ -53,8 +53,8 @@ First review
    * - DR-8
      - Entering the high range, the second finger's gate joins vc from a rail, and charge sharing lifts vc and switches the triode off for microseconds.
      - degrades settle_to_high
-     - The second finger is short, vc carries 1 pF, and its gate switch is break-before-make through a slow rising edge on hi_b. The finger is held off at ``ref`` rather than at vdd, which cuts the swing on its gate from about 3 V to 1.3 V.
-     - Toggle bench (CI): vc moves 24 mV at tt (0.413 to 0.437 V), settling 0.61 us to the high range and 0.99 us worst.
+     - The second finger is short and vc carries 1 pF. Its two gate switches take hi and hi_b, and the weak pull-up of the first inverter delays the rise of hi_b, so they break before they make. A scratch run of the toggle deck at tt found gaps of 0.5 ns entering and 0.3 ns leaving the high range, which is thin. The finger is held off at ``ref`` rather than at vdd, which cuts the swing on its gate from about 3 V to 1.3 V.
+     - Toggle bench (CI): vc moves 24 mV at tt (0.413 to 0.437 V) and 32 mV at worst (ff_cold), settling 0.61 us to the high range and 0.99 us worst.
    * - DR-9
      - At 3.6 V the inverters and switches see more than the 3.3 V gate-source maximum of the process specification.
      - reliability
