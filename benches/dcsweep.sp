@@ -6,17 +6,20 @@ Vss vss 0 0
 Vref refsrc 0 'vdd/2'
 Rref refsrc ref 100
 Ib vdd ibias 10u
+Iba vdd ibiasa 10u
+Rrefa refsrc refa 100
 Vr rg 0 0
 Rr rg range 1k
 
 * MULTIPLIER CELLS, SERVO CLOSED
 * Same wiring as thicap_loop without R1 and C. This copy only finds the servo
-* output at x = 0.
-Xgma ref ref za bpa hia hia_b vdd vss thicap_gm
-Xrtria za ref vca hia hia_b vdd vss thicap_rtri
+* output at x = 0. It has its own bias current and reference resistor, because
+* sharing them would halve the bias of both copies.
+Xgma refa refa za bpa hia hia_b vdd vss thicap_gm
+Xrtria za refa vca hia hia_b vdd vss thicap_rtri
 Xbufa za wa vdd vss thicap_buf
-Xbiasa ibias ref range bpa vca hia hia_b vdd vss thicap_bias
-Xservoa za ref sa sa ibias vdd vss thicap_servo
+Xbiasa ibiasa refa range bpa vca hia hia_b vdd vss thicap_bias
+Xservoa za refa sa sa ibiasa vdd vss thicap_servo
 
 * MULTIPLIER CELLS, SERVO HELD
 * The servo is far slower than the signal, so the swept copy holds its
@@ -30,19 +33,19 @@ Xbias ibias ref range bp vc hi hi_b vdd vss thicap_bias
 Xservo z ref s g ibias vdd vss thicap_servo
 
 .control
-save ref sa za p z w
+save ref refa sa za p z w
 
 * SERVO OPERATING POINT
 op
 let ok = 0
-let ok = abs(v(za) - v(ref)) lt 0.2
+let ok = abs(v(za) - v(refa)) lt 0.2
 if ok eq 0
   echo dcsweep_error = servo did not settle z
   quit 1
 end
 let gate = v(sa)
 alter vg dc = $&gate
-let z_offset_mv = 1000*(v(za) - v(ref))
+let z_offset_mv = 1000*(v(za) - v(refa))
 print z_offset_mv
 
 * CUBIC FIT OVER +-10 MV

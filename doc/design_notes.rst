@@ -42,3 +42,8 @@ Testbench copies sharing one reference resistor
 -----------------------------------------------
 
 The ac bench first fed all four of its filter copies from one 100 Ohm to the reference source. In .ac every copy is driven at once, so their signal currents in ``ref`` coupled them and read the low pole about 1 % high. Every copy now has its own 100 Ohm, in the ac and the stability benches.
+
+Leaf-cell sweep with shared bias
+--------------------------------
+
+The DC sweep at ss_cold holds two copies of the multiplier cells, one to find the servo's operating point and one to sweep. Both first hung on one 10 uA ibias source and one 100 Ohm reference resistor, so each bias diode took 5 uA and the sweep ran at half the bias (a2 = 17.2 /V in that run). Each copy now has its own source and resistor, and ``make dcsweep`` gives a1 = -6.31 and a2 = 10.6 /V.

@@ -19,7 +19,7 @@ First review
      - A triode with its well on ``ref`` conducts k(V_ov v + (n/2) v²). At ss_cold, 20 mVpp at 10 kHz gives about -40 dBc at ``out``.
      - misses thd_low
      - Confirmed on the first cut: -40.6 dBc at ss_cold with the well on ``ref``. The first finger's well now sits on z, which leaves 1 - n/2 of the square term. The replica and the second finger stay on ``ref``. On this tree the well on ``ref`` gives -41.5 dBc at ss_cold and the well on z gives -56.3 dBc (thd bench at each corner, the first on a copy with the well moved back).
-     - thd_low at five corners (CI, -55.8 dBc worst). Leaf DC sweep at ss_cold (``make dcsweep``): a1 = -5.97, a2 = 17.2 /V, a3 = -43.2 /V², incremental gain 1.43 times its mid value at -44.8 mV and half of it at -129 mV.
+     - thd_low at five corners (CI, -55.8 dBc worst). Leaf DC sweep at ss_cold (``make dcsweep``): a1 = -6.31, a2 = 10.6 /V, a3 = 0.05 /V², incremental gain 1.35 times its mid value at -57.9 mV and half of it at -131 mV.
    * - DR-2
      - Steps of 10 mV move z by 66 mV and the triode conductance by 20 %, so a pole read from such steps is off by up to 15 %.
      - misses function_low

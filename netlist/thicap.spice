@@ -15,7 +15,7 @@ Xloop in out out s s ref ibias range vdd vss thicap_loop
 XR1 in out vss rppd w=1u l=77.5u b=0 m=1
 * 10 pF, top plate on the filter node
 XC out w cap_cmim w=81.6u l=81.6u m=1
-* z pole near 2 MHz at tt for the low-range margin
+* z pole near 1.3 MHz at tt for the low-range margin
 XCz z vss cap_cmim w=25u l=25u m=1
 
 * BLOCKS

@@ -63,6 +63,7 @@ N 860 0 820 0 {lab=ibias}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=ibias}
 N 900 0 980 0 {lab=vss}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {Tail stack, third of five} 820 70 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=Mt4
 l=10u
 w=0.3u
@@ -79,6 +80,7 @@ N -20 240 -60 240 {lab=ibias}
 C {devices/lab_pin.sym} -60 240 0 0 {name=l15 sig_type=std_logic lab=ibias}
 N 20 240 100 240 {lab=vss}
 C {devices/lab_pin.sym} 100 240 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {Tail stack, fourth of five} -60 310 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 240 0 0 {name=Mt5
 l=10u
 w=0.3u
@@ -95,6 +97,7 @@ N 420 240 380 240 {lab=ibias}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l19 sig_type=std_logic lab=ibias}
 N 460 240 540 240 {lab=vss}
 C {devices/lab_pin.sym} 540 240 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {Tail stack, fifth of five} 380 310 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 240 0 0 {name=Ma
 l=5u
 w=20u
@@ -162,6 +165,7 @@ N 860 480 820 480 {lab=da}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l35 sig_type=std_logic lab=da}
 N 900 480 980 480 {lab=vdd}
 C {devices/lab_pin.sym} 980 480 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {Mirror output, matched to Mpa} 820 550 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=Cs
 l=10u
 w=180u
