@@ -1,17 +1,20 @@
 # thicap build and checks
 
 CELLS := thicap_gm thicap_rtri thicap_buf thicap_bias thicap_servo
-BENCHES := ac step thd noise toggle stability
+BENCHES := ac step thd noise toggle stability startup overload supply rangedc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/%.spice)
+LAYOUT := $(wildcard layout/*.tcl) layout/extblock.py
 
-.PHONY: all netlist typical test unit signoff corners mismatch crossing dcsweep plots clean
+.PHONY: all netlist gds typical test unit signoff corners mismatch crossing soa dcsweep plots clean
 
-all: netlist typical
+all: netlist gds typical
 
 # LEAF NETLISTS
 netlist: $(NETLISTS) build/thicap.spice
@@ -23,21 +26,38 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@! grep -q 'IS MISSING' $@ || { echo "$@: xschem left a symbol out" >&2; rm -f $@; exit 1; }
 
-# Whole filter in one file, for the drawn-cell configuration
+# Whole filter in one file
 build/thicap.spice: netlist/thicap.spice $(NETLISTS)
 	cat $^ > $@
+
+# The same without the estimated wire loads, for the drawn cell's comparison
+build/thicap_lvs.spice: build/thicap.spice
+	grep -v '^Cw' $< > $@
+
+# LAYOUT
+# Magic draws every block and the top level in build/layout, then EXTBlock is
+# added over R1, which Magic leaves out of the GDS.
+gds: build/thicap.gds build/thicap_lvs.spice
+
+build/thicap.gds: $(LAYOUT)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/thicap.tcl </dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log >&2; exit 1; }
+	test -s build/layout/thicap.gds || { tail -20 build/layout/magic.log >&2; echo "no GDS written" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/thicap.gds
+	cp build/layout/thicap.gds $@
 
 # TYPICAL CORNER
 typical: netlist
 	$(SIGNOFF) sim signoff/thicap.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # CHECKS
-test: netlist unit signoff
+test: netlist gds unit signoff
 
 unit: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist gds
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/thicap.toml -j $(JOBS)
@@ -51,8 +71,14 @@ corners: netlist
 mismatch: netlist
 	$(SIGNOFF) sim signoff/thicap.toml ac --corner ss_cold,ff_hot,ff_cold,ss_hot -j $(JOBS) --out build/mismatch
 
+# Passives against typical transistors, and fast and hot at 3.0 V
 crossing: netlist
-	$(SIGNOFF) sim signoff/thicap.toml ac thd noise stability --corner ff_hot --at vdd=3.0 --samples 0 -j $(JOBS) --out build/crossing
+	$(SIGNOFF) sim benches/crossing.toml $(BENCHES) --samples 0 -j $(JOBS) --out build/crossing
+
+# The kit's safe-operating-area warnings at 3.6 V, counted by device
+soa: netlist
+	$(SIGNOFF) sim benches/soa.toml toggle startup --samples 0 -j $(JOBS) --out build/soa
+	grep -h -i 'soa' build/soa/spec/*/*/run.log | sed 's/ at time.*//' | sort | uniq -c | sort -rn
 
 # Datasheet plot, written by doc/plot_response.py from the ac testbench
 plots: netlist

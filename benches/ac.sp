@@ -1,4 +1,4 @@
-* thicap ac: pole, peaking and z offset in both ranges, and the low-range pole with input DC
+* thicap ac: pole, peaking and z offset in both ranges, and the low-range pole with 100 mV of input DC
 
 .include netlist/thicap.spice
 
@@ -30,8 +30,8 @@ Clh outh 0 2p
 Rrefh refsrc refh 100
 Xhigh inh outh refh ibh rangeh vdd vss thicap
 
-* LOW RANGE, INPUT DC AT THE ENDS OF THE SWING
-Vinm srcm 0 dc 'vdd/2-19m' ac 1
+* LOW RANGE, INPUT DC AT THE ENDS OF ITS RANGE
+Vinm srcm 0 dc 'vdd/2-100m' ac 1
 Rsm srcm inm 1k
 Ibm vdd ibm 10u
 Vrm rgm 0 0
@@ -40,7 +40,7 @@ Clm outm 0 2p
 Rrefm refsrc refm 100
 Xlowm inm outm refm ibm rangem vdd vss thicap
 
-Vinp srcp 0 dc 'vdd/2+25m' ac 1
+Vinp srcp 0 dc 'vdd/2+100m' ac 1
 Rsp srcp inp 1k
 Ibp vdd ibp 10u
 Vrp rgp 0 0
@@ -54,9 +54,9 @@ save outl outh outm outp refl refh refm refp xlow.xloop.z xhigh.xloop.z xlowm.xl
 op
 let zoff_low_mv = 1000*(v(xlow.xloop.z)-v(refl))
 let zoff_high_mv = 1000*(v(xhigh.xloop.z)-v(refh))
-let zoff_low_dcm19_mv = 1000*(v(xlowm.xloop.z)-v(refm))
-let zoff_low_dcp25_mv = 1000*(v(xlowp.xloop.z)-v(refp))
-print zoff_low_mv zoff_high_mv zoff_low_dcm19_mv zoff_low_dcp25_mv
+let zoff_low_dcm100_mv = 1000*(v(xlowm.xloop.z)-v(refm))
+let zoff_low_dcp100_mv = 1000*(v(xlowp.xloop.z)-v(refp))
+print zoff_low_mv zoff_high_mv zoff_low_dcm100_mv zoff_low_dcp100_mv
 
 ac dec 100 1k 100meg
 let gl = db(v(outl))
@@ -73,11 +73,11 @@ let gh0 = gh[0]
 meas ac pkh max gh > /dev/null
 let f3db_low_khz = fl/1000
 let f3db_high_khz = fh/1000
-let f3db_low_dcm19_khz = fm/1000
-let f3db_low_dcp25_khz = fp/1000
+let f3db_low_dcm100_khz = fm/1000
+let f3db_low_dcp100_khz = fp/1000
 let peaking_low_db = pkl - gl0
 let peaking_high_db = pkh - gh0
-print f3db_low_khz f3db_high_khz f3db_low_dcm19_khz f3db_low_dcp25_khz peaking_low_db peaking_high_db
+print f3db_low_khz f3db_high_khz f3db_low_dcm100_khz f3db_low_dcp100_khz peaking_low_db peaking_high_db
 
 * STOPBAND
 * Above the z pole the multiplier fades and the buffer's output resistance,

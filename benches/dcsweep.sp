@@ -15,22 +15,22 @@ Rr rg range 1k
 * Same wiring as thicap_loop without R1 and C. This copy only finds the servo
 * output at x = 0. It has its own bias current and reference resistor, because
 * sharing them would halve the bias of both copies.
-Xgma refa refa za bpa hia hia_b vdd vss thicap_gm
+Xgma refa refa za sa bpa hia hia_b vdd vss thicap_gm
 Xrtria za refa vca hia hia_b vdd vss thicap_rtri
 Xbufa za wa vdd vss thicap_buf
 Xbiasa ibiasa refa range bpa vca hia hia_b vdd vss thicap_bias
-Xservoa za refa sa sa ibiasa vdd vss thicap_servo
+Xservoa za refa sa ibiasa vdd vss thicap_servo
 
 * MULTIPLIER CELLS, SERVO HELD
-* The servo is far slower than the signal, so the swept copy holds its
-* injector gate g at the closed-loop value instead of letting it null z.
+* The servo is far slower than the signal, so the swept copy holds the
+* auxiliary pair's gate g at the closed-loop value instead of letting it null z.
 Vx p ref dc 0
 Vg g 0 dc 0
-Xgm p ref z bp hi hi_b vdd vss thicap_gm
+Xgm p ref z g bp hi hi_b vdd vss thicap_gm
 Xrtri z ref vc hi hi_b vdd vss thicap_rtri
 Xbuf z w vdd vss thicap_buf
 Xbias ibias ref range bp vc hi hi_b vdd vss thicap_bias
-Xservo z ref s g ibias vdd vss thicap_servo
+Xservo z ref s ibias vdd vss thicap_servo
 
 .control
 save ref refa sa za p z w

@@ -1,4 +1,4 @@
-* thicap stability: multiplier loop opened at the transconductor gate in both ranges, servo loop at its injector gate
+* thicap stability: multiplier loop opened at the transconductor gate in both ranges, servo loop at the auxiliary pair gate
 
 .include netlist/thicap.spice
 
@@ -40,8 +40,8 @@ Rrefh refsrc refh 100
 Xhigh inh outh ph sh sh refh ibh rangeh vdd vss thicap_loop
 
 * SERVO LOOP, LOW RANGE
-* Opened at the injector gate g by a series source. g is a bare gate, so the
-* return ratio is -v(s)/v(g) without further correction.
+* Opened at the auxiliary pair's gate g by a series source. g is a bare gate,
+* so the return ratio is -v(s)/v(g) without further correction.
 Vins srcs 0 dc 'vdd/2'
 Rss srcs ins 1k
 Ibs vdd ibs 10u

@@ -6,11 +6,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # CELL PORTS AND DEVICE COUNTS
 CELLS = {
-    "thicap_gm": ("p n z bp hi hi_b vdd vss", 7),
+    "thicap_gm": ("p n z g bp hi hi_b vdd vss", 12),
     "thicap_rtri": ("z ref vc hi hi_b vdd vss", 4),
     "thicap_buf": ("z w vdd vss", 2),
     "thicap_bias": ("ibias ref range bp vc hi hi_b vdd vss", 10),
-    "thicap_servo": ("z ref s g ibias vdd vss", 13),
+    "thicap_servo": ("z ref s ibias vdd vss", 19),
 }
 
 

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MIN_POINTS = 20
+
+
+def read_table(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise ValueError(f"{path}: first column must be time")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number") from None
+    if len(rows) < MIN_POINTS:
+        raise ValueError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time not increasing")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def window(time, start, stop):
+    # A run started with uic keeps no sample at t = 0, so a window may open up
+    # to a thousandth of its length before the first sample.
+    slack = 1e-3 * (stop - start)
+    if not time[0] - slack <= start < stop <= time[-1] + slack:
+        raise ValueError(f"window {start:g} to {stop:g} s outside the run, {time[0]:g} to {time[-1]:g} s")
+    return (time >= start) & (time <= stop)
+
+
+def settle_time(time, error, start, stop, tolerance):
+    """Seconds from start until |error| stays within tolerance up to stop.
+
+    The crossing is interpolated between samples. An error still outside the
+    tolerance over the last tenth of the window means the window was too short,
+    and is an error rather than a figure.
+    """
+    inside = window(time, start, stop)
+    t = time[inside]
+    e = np.abs(error[inside])
+    tail = t >= stop - 0.1 * (stop - start)
+    if np.any(e[tail] > tolerance):
+        raise ValueError(f"error still beyond {tolerance:g} at {stop:g} s")
+    outside = np.nonzero(e > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    share = (e[last] - tolerance) / (e[last] - e[last + 1])
+    return t[last] + share * (t[last + 1] - t[last]) - start
+
+
+def peak(time, error, start, stop):
+    inside = window(time, start, stop)
+    return float(np.max(np.abs(error[inside])))
+
+
+def parse_measure(text, kind):
+    fields = text.split(":")
+    if len(fields) != 4:
+        raise ValueError(f"--{kind} {text}: expected NAME:COLUMN:START:STOP")
+    name, column, start, stop = fields
+    try:
+        return name, column, float(start), float(stop)
+    except ValueError:
+        raise ValueError(f"--{kind} {text}: START and STOP must be numbers in seconds") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling and peak of z - ref from a transient")
+    parser.add_argument("table", help="wrdata file: time, then columns of z - ref in mV")
+    parser.add_argument("--settle", action="append", default=[], metavar="NAME:COLUMN:START:STOP",
+                        help="print NAME in us: time after START until |COLUMN| stays within the tolerance")
+    parser.add_argument("--worst", action="append", default=[], metavar="NAME=A,B",
+                        help="print NAME as the larger of figures A and B")
+    parser.add_argument("--peak", action="append", default=[], metavar="NAME:COLUMN:START:STOP",
+                        help="print NAME in mV: largest |COLUMN| between START and STOP")
+    parser.add_argument("--tolerance", type=float, default=10.0, help="settling band in mV")
+    args = parser.parse_args(argv)
+    if not args.settle and not args.peak:
+        parser.error("nothing to measure")
+
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.table
+    try:
+        table = read_table(path)
+        figures = {}
+        for text in args.settle:
+            name, column, start, stop = parse_measure(text, "settle")
+            if column not in table:
+                raise ValueError(f"{path}: no column {column}")
+            figures[name] = 1e6 * settle_time(table["time"], table[column], start, stop, args.tolerance)
+        for text in args.peak:
+            name, column, start, stop = parse_measure(text, "peak")
+            if column not in table:
+                raise ValueError(f"{path}: no column {column}")
+            figures[name] = peak(table["time"], table[column], start, stop)
+        for text in args.worst:
+            name, _, parts = text.partition("=")
+            sources = parts.split(",")
+            if not name or len(sources) < 2 or any(source not in figures for source in sources):
+                raise ValueError(f"--worst {text}: expected NAME=A,B of measured figures")
+            figures[name] = max(figures[source] for source in sources)
+    except (OSError, ValueError) as error:
+        print(f"zsettle_error = {error}")
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

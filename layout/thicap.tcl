@@ -1,0 +1,237 @@
+# Run from an empty work folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/thicap.tcl
+# It writes thicap.gds there. EXTBlock goes onto R1 afterwards (layout/extblock.py).
+
+set here [file dirname [file normalize [info script]]]
+foreach part {passives devices gm servo} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval top {
+    variable steps 200           ;# grid points per um
+    variable gap 6.0             ;# between blocks, clears every well spacing
+    variable margin 4.0          ;# block edge to the first and last track
+    variable space 1.0           ;# between tracks
+    variable signal_width 1.0
+    variable supply_width 2.0
+    variable via_half 0.25       ;# Via2 cut area, inside 1 um of Metal2 and Metal3
+
+    # Nets by track, from the bottom row up. Ports first, so they sit at the
+    # channel's lower edge next to the passives.
+    variable nets {in out w vss z s vc ref hi hi_b bp vdd ibias range}
+    variable ports {in out ref ibias range vdd vss}
+
+    # Blocks by row, left to right. The upper row is turned upside down so
+    # that its pins face the channel too.
+    variable lower {thicap_r1 thicap_cmain thicap_csmall}
+    variable upper {thicap_gmlay thicap_servo_lay thicap_tri thicap_buffer thicap_biasgen}
+}
+
+proc top::snap {value} {
+    variable steps
+    return [expr {round($value * $steps) / double($steps)}]
+}
+
+proc top::rect {layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+# Size and Metal2 pin labels of a saved block, read from its .mag, whose
+# units are 10 nm unless a magscale line scales them
+proc top::block_info {cell} {
+    load $cell
+    select top cell
+    lassign [box values] llx lly urx ury
+    if {abs($llx) > 1e-6 || abs($lly) > 1e-6} {
+        error "$cell: lower-left corner at ($llx, $lly)"
+    }
+    set pins {}
+    set unit 0.01
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[lindex $line 0] eq "magscale"} {
+            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+        }
+        if {[lindex $line 0] in {rlabel flabel} && [lindex $line 1] eq "metal2"} {
+            lassign [lrange $line 2 5] x0 y0 x1 y1
+            lappend pins [lindex $line end] [expr {$unit * ($x0 + $x1) / 2.0}]
+        }
+    }
+    close $file
+    if {[llength $pins] == 0} {
+        error "$cell: no Metal2 pin labels"
+    }
+    return [dict create width $urx height $ury pins $pins]
+}
+
+proc top::width_of {net} {
+    variable signal_width
+    variable supply_width
+    return [expr {$net in {vdd vss} ? $supply_width : $signal_width}]
+}
+
+# True when an upper-row pin of net at x, running down to its track, would
+# come closer than the Metal2 spacing to a lower-row pin on its way up to its
+# own track. Pins of one net count too, since a near miss is a notch.
+proc top::crosses {net x lower_stubs track} {
+    set half [expr {[width_of $net] / 2.0}]
+    set down [dict get $track $net]
+    foreach stub $lower_stubs {
+        lassign $stub other ox
+        set ohalf [expr {[width_of $other] / 2.0}]
+        if {abs($x - $ox) < $half + $ohalf + 1.0 && $down - $half < [dict get $track $other] + $ohalf + 1.0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc top::draw {} {
+    variable gap
+    variable margin
+    variable space
+    variable nets
+    variable ports
+    variable lower
+    variable upper
+    variable via_half
+
+    # BLOCKS
+    thicap_cmain
+    thicap_csmall
+    thicap_r1
+    thicap_tri
+    thicap_biasgen
+    thicap_buffer
+    gm::draw
+    thicap_servo_lay
+    set info {}
+    foreach cell [concat $lower $upper] {
+        dict set info $cell [block_info $cell]
+    }
+
+    file delete -force thicap.mag
+    load thicap
+
+    # CHANNEL
+    set lower_height 0
+    foreach cell $lower {
+        set lower_height [expr {max($lower_height, [dict get $info $cell height])}]
+    }
+    set y $lower_height
+    set track {}
+    foreach net $nets {
+        set width [width_of $net]
+        if {[dict size $track] == 0} {
+            set y [expr {$y + $margin}]
+        } else {
+            set y [expr {$y + $space}]
+        }
+        dict set track $net [expr {$y + $width / 2.0}]
+        set y [expr {$y + $width}]
+    }
+    set upper_edge [expr {$y + $margin}]
+
+    # PLACEMENT
+    # Each pin is kept as {net x y_end cell}, where y_end is the block edge
+    # that it leaves from. The lower row is packed from the left.
+    set stubs {}
+    set x 0.0
+    foreach cell $lower {
+        box values [snap $x]um 0um [snap $x]um 0um
+        getcell $cell
+        set height [dict get $info $cell height]
+        foreach {net px} [dict get $info $cell pins] {
+            lappend stubs [list $net [expr {$x + $px}] $height $cell]
+        }
+        set x [expr {$x + [dict get $info $cell width] + $gap}]
+    }
+
+    # The upper row is turned upside down, so that its top edge lies on the
+    # channel. Each of its blocks moves right, in steps, until none of its
+    # pins runs on Metal2 across the span of a lower pin of another net.
+    set lower_stubs $stubs
+    set x 0.0
+    foreach cell $upper {
+        set height [dict get $info $cell height]
+        for {set tries 0} {$tries < 400} {incr tries} {
+            set clear 1
+            foreach {net px} [dict get $info $cell pins] {
+                if {![crosses $net [expr {$x + $px}] $lower_stubs $track]} {
+                    continue
+                }
+                set clear 0
+                break
+            }
+            if {$clear} {
+                break
+            }
+            set x [expr {$x + 0.5}]
+        }
+        if {!$clear} {
+            error "$cell: no place clear of the lower pins"
+        }
+        box values [snap $x]um [snap $upper_edge]um [snap $x]um [snap $upper_edge]um
+        getcell $cell v
+        foreach {net px} [dict get $info $cell pins] {
+            lappend stubs [list $net [expr {$x + $px}] $upper_edge $cell]
+        }
+        set x [expr {$x + [dict get $info $cell width] + $gap}]
+    }
+
+    # PIN EXTENSIONS
+    foreach stub $stubs {
+        lassign $stub net px edge cell
+        if {![dict exists $track $net]} {
+            error "$cell: pin $net has no track"
+        }
+        set half [expr {[width_of $net] / 2.0}]
+        set ty [dict get $track $net]
+        rect m2 [expr {$px - $half}] [expr {min($edge, $ty - $half)}] \
+            [expr {$px + $half}] [expr {max($edge, $ty + $half)}]
+        rect via2 [expr {$px - $via_half}] [expr {$ty - $via_half}] \
+            [expr {$px + $via_half}] [expr {$ty + $via_half}]
+    }
+
+    # TRACKS
+    # Each runs from its net's first pin to its last, and a port's track on to
+    # the left edge, where it is labelled.
+    foreach net $nets {
+        set xs {}
+        foreach stub $stubs {
+            if {[lindex $stub 0] eq $net} {
+                lappend xs [lindex $stub 1]
+            }
+        }
+        if {[llength $xs] == 0} {
+            error "net $net has no pin"
+        }
+        set half [expr {[width_of $net] / 2.0}]
+        set ty [dict get $track $net]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - max($half, 0.5)}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + max($half, 0.5)}]
+        if {$net in $ports} {
+            set x0 [expr {-$gap}]
+        }
+        rect m3 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
+    }
+
+    # PORTS
+    set index 0
+    foreach net $ports {
+        set ty [dict get $track $net]
+        set half [expr {[width_of $net] / 2.0}]
+        box values [snap [expr {-$gap}]]um [snap [expr {$ty - $half}]]um \
+            [snap [expr {-$gap + 2.0}]]um [snap [expr {$ty + $half}]]um
+        label $net c m3
+        port make [incr index]
+    }
+
+    select top cell
+    writeall force thicap
+    gds write thicap.gds
+}
+
+top::draw
+quit -noprompt
