@@ -80,10 +80,12 @@ soa: netlist
 	$(SIGNOFF) sim benches/soa.toml toggle startup --samples 0 -j $(JOBS) --out build/soa
 	grep -h -i 'soa' build/soa/spec/*/*/run.log | sed 's/ at time.*//' | sort | uniq -c | sort -rn
 
-# Datasheet plot, written by doc/plot_response.py from the ac testbench
-plots: netlist
-	$(SIGNOFF) sim signoff/thicap.toml ac --samples 0 -j $(JOBS) --out build/plots
+# Datasheet plots: the response from the ac testbench at each corner on the
+# extracted layout, and the layout itself
+plots: netlist gds
+	$(SIGNOFF) sim signoff/thicap_layout.toml ac --samples 0 -j $(JOBS) --out build/plots
 	$(PYTHON) doc/plot_response.py build/plots/spec/ac doc/response.png
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/thicap.gds doc/layout.png
 
 clean:
 	rm -rf build

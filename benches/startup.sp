@@ -1,4 +1,4 @@
-* thicap startup: z against ref after the supply, ref and ibias ramp from zero, both ranges
+* thicap startup: z against ref after the supply, ref and ibias ramp from zero, both ranges, and with 100 mV of input DC
 
 .include netlist/thicap.spice
 
@@ -28,14 +28,33 @@ Clh outh 0 2p
 Rrefh refsrc refh 100
 Xhigh inh outh refh ibh rangeh vdd vss thicap
 
+* LOW RANGE, INPUT 100 MV ABOVE AND BELOW REF
+Vdcp srcp mid dc 100m
+Rsp srcp inp 1k
+Ibp vddb ibp pwl(0 0 10u 10u)
+Rrp vss rangep 1k
+Clp outp 0 2p
+Rrefp refsrc refp 100
+Xplus inp outp refp ibp rangep vdd vss thicap
+
+Vdcm srcm mid dc -100m
+Rsm srcm inm 1k
+Ibm vddb ibm pwl(0 0 10u 10u)
+Rrm vss rangem 1k
+Clm outm 0 2p
+Rrefm refsrc refm 100
+Xminus inm outm refm ibm rangem vdd vss thicap
+
 .control
-save refl refh xlow.xloop.z xhigh.xloop.z
-tran 100n 1.5m 0 1u uic
+save refl refh refp refm xlow.xloop.z xhigh.xloop.z xplus.xloop.z xminus.xloop.z
+tran 100n 2m 0 1u uic
 let elow = 1000*(v(xlow.xloop.z) - v(refl))
 let ehigh = 1000*(v(xhigh.xloop.z) - v(refh))
+let eplus = 1000*(v(xplus.xloop.z) - v(refp))
+let eminus = 1000*(v(xminus.xloop.z) - v(refm))
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata zsettle.txt elow ehigh
+wrdata zsettle.txt elow ehigh eplus eminus
 .endc
 .end

@@ -47,3 +47,130 @@ Leaf-cell sweep with shared bias
 --------------------------------
 
 The DC sweep at ss_cold holds two copies of the multiplier cells, one to find the servo's operating point and one to sweep. Both first hung on one 10 uA ibias source and one 100 Ohm reference resistor, so each bias diode took 5 uA and the sweep ran at half the bias (a2 = 17.2 /V in that run). Each copy now has its own source and resistor, and ``make dcsweep`` gives a1 = -6.31 and a2 = 10.6 /V.
+
+Offset servo redesign
+---------------------
+
+The servo now works through an auxiliary PMOS pair in ``thicap_gm`` (Mx with its gate on the servo output, My with its gate on ``ref``). It has the size of the main pair and its own copy of the main tail, switched by the same ``hi``. Both pairs drain into the one NMOS mirror, which is twice as wide. ``thicap_servo`` integrates z - ``ref`` on Cs, which returns to ``ref``. Its detectors are two weak-inversion pairs of ratio about 1:80. While z is near ``ref`` they act as a slow linear OTA (crossover near 0.7 kHz in the low range), and while z is far off the small device's current grows exponentially, up to the whole 4 nA tail, so s slews quickly. Two diode-connected PMOS clamp s at about ±0.4 V from ``ref``.
+
+The failures below were met while it was designed. Scratch runs are hand-written decks or ``signoff sim`` runs outside the project, at the corners named.
+
+Detector ratio against THD and the step pole
+--------------------------------------------
+
+With a detector ratio of 1:40 the servo crossed over at 1.7 kHz. Overload recovery was fast (326 and 344 us at tt), but the step pole read 92.4 kHz against 97.1 kHz from .ac, the low-range overshoot was 2.7 % and THD was -49.5 dBc at tt, because the detectors' exponential law reaches the 10 kHz signal at z. A ratio of 1:120 gave 0.52 kHz, a step pole of 95.7 kHz and -52.5 dBc, but recovery from the overload took longer than 1 ms at ss_cold. We settled on 1:80 (0.6 to 0.85 kHz over the corners), which recovers in at most 705 us (CI). With the servo held at its operating point, THD at tt was -56.5 dBc (scratch run), so the detectors still cost a few dB of THD.
+
+Offset left by small detector devices
+-------------------------------------
+
+The first detectors and mirrors were 0.5 by 2 um and 1 by 4 um. Their mismatch is the offset that the servo leaves at z, and the 20-seed run at tt reached -15.1 mV against the 10 mV of zoffset_low_mismatch (CI run of that tree). The detectors' small devices are now 1 by 16 um, the tails 0.6 by 20 um and the mirrors 1 by 8 um, which gives -7.7 to 4.5 mV over the same seeds (sigma 3.1 mV). Mirrors of 2 by 8 um gave sigma 2.5 mV, but slowed their picoamp nodes enough that start-up in the low range took 630 us at tt (scratch run).
+
+Supply step with a grounded load
+--------------------------------
+
+The supply row holds |z - ``ref``| within 20 mV while vdd steps by 0.3 V in 1 us, with ``ref`` and the input at vdd/2. The bench's 2 pF load returns to ground, so ``out`` must be charged through R1 while ``ref`` moves, and it lags by about (R_s + R1) C_L dV/dt (1 - exp(-1 us/tau)). z follows ``out`` - ``ref`` with gain b, which gives about 19 mV at tt before any other effect. Recorded attempts:
+
+- First servo with Cz and Cs returned to ``ref`` (scratch runs): 21.1 mV at tt, 21.6 at ss_cold, 14.9 at ss_hot, 29.1 at ff_cold and 19.4 at ff_hot. The same deck with the load cut to 1 fF gave 4.1 mV at tt, which confirms that the load is the cause.
+- Final servo (CI): 15.4 to 30.3 mV, worst at ff_cold. The high range, where b is about 0.7, stays within 6.8 mV.
+
+Cz was moved from vss to ``ref`` as part of the first attempt, because a grounded Cz with R_MOS makes z lag ``ref`` by about R_MOS Cz dV/dt (15 mV at tt). No circuit change of the IP removes the load term, which scales as (C_L / C) times the step on ``ref``. The row stays listed in ``signoff/pending`` with its figure.
+
+Start-up in the high range
+--------------------------
+
+The specification asks for z within 10 mV of ``ref`` 0.5 ms after power-up, and we hold both ranges to it. In the high range the servo's loop gain is b, about 0.7 against 6.4 in the low range, so its time constant is about nine times longer. The power-up ramp leaves s about 20 mV from its final value, which puts z near -15 mV for a millisecond. Recorded attempts:
+
+- Small detector devices: 1334 us at ss_cold (CI run of that tree).
+- Enlarged detectors, the present tree: 1270 us at ss_cold, 252 to 1270 us over the corners (CI).
+- Mirror of the transconductor at 16 um length, to cut its systematic offset: 1189 to 1208 us at ss_cold (scratch runs), so the offset was not the cause, and the change was not kept.
+
+- Detector tails switched with the range, a second stack of eight units per detector turned on by ``hi`` (scratch runs at ss_cold, ss_hot and ff_cold): start-up in the high range fell to 62 to 113 us, but the return to the low range with 40 mV of input DC then took 96 to 159 us against 20 us, and ss_cold stopped with a time step too small at the edge. The tail steps by eight units at once, and the down detector reaches s through two mirrors while the up detector needs one, so the two paths answer at different speeds and the difference lands on s. The change was not kept.
+
+The row stays listed in ``signoff/pending``. A tail that changes slowly, or up and down paths of equal depth, would be the next attempt.
+
+Settling figures voided by rounded time
+---------------------------------------
+
+The servo benches first wrote their waveforms with 7 digits, and near the 20 ns range edge two time points printed alike. ``benches/zsettle.py`` refused the file (time not increasing), so the toggle rows had no value at ff_cold. The benches now write 12 digits.
+
+C over the largest MIM
+----------------------
+
+The kit allows at most 5625 um2 in one MIM device (MIM.g), and 81.6 by 81.6 um is 6659 um2. C is drawn as two plates of 81.6 by 40.8 um side by side, wired in parallel, and the top-level netlist lists the two halves.
+
+R1 contacts
+-----------
+
+R1 is drawn as four 19.38 um segments in series, with a dummy at each end. The end contacts of the segments add about 1 %: four segments simulate 20.20 kOhm at tt against 19.98 kOhm for one 77.5 um device. The top-level netlist lists the four segments, so the schematic simulates what is drawn.
+
+Pins that met in the routing channel
+------------------------------------
+
+The first top-level layout placed the upper row without regard to the lower row's pins. Two Metal2 risers of ``out`` ended 0.04 um apart in the channel and broke M2.b (KLayout DRC of the top level). Each upper block now moves right in 0.5 um steps until none of its risers comes within 1 um of a lower riser whose span it shares, including risers of the same net.
+
+Generator widths
+----------------
+
+Magic's IHP transistor generator takes w as the width of one finger, while the netlists give the total width. The block scripts pass w/nf, and LVS of each block confirms the totals.
+
+Crossings outside the locked corners
+------------------------------------
+
+The passives at their slow (wcs) and fast (bcs) corners against typical transistors, at -40 C and 125 C with 3.3 V, and fast transistors at 125 C with 3.0 V, were run once with every bench (``make crossing``, configuration ``benches/crossing.toml``, schematic netlists of this tree). Worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst at a crossing
+   * - -3 dB frequency, low range
+     - 70 to 135 kHz
+     - 75.7 kHz (tt_wcs_cold), 124.1 kHz (tt_bcs_hot)
+   * - -3 dB frequency, high range
+     - 300 to 520 kHz
+     - 319.3 kHz (tt_wcs_cold), 469.9 kHz (tt_bcs_hot)
+   * - Same, low range, ±100 mV of input DC
+     - 70 to 135 kHz
+     - 84.6 kHz (tt_wcs_cold), 131.1 kHz (tt_bcs_hot)
+   * - Pole from a transient, low and high range
+     - 70 to 135 and 300 to 520 kHz
+     - 75.2 and 318.1 kHz (tt_wcs_cold), 123.3 and 472.7 kHz (tt_bcs_hot)
+   * - THD, 10 kHz, 20 mVpp, low range
+     - -40 dBc
+     - -46.7 dBc (tt_wcs_cold)
+   * - Noise, 1 kHz to 1 MHz, low range
+     - 80 uVrms
+     - 39.6 uVrms (tt_wcs_hot)
+   * - Peaking and overshoot
+     - 1 dB and 10 %
+     - 0.012 dB and 2.7 %
+   * - Settling after a toggle
+     - 20 us
+     - 1.80 us (tt_wcs_hot)
+   * - Phase margin, multiplier and servo loops
+     - 45 deg
+     - 79.3 deg and 85.2 deg
+   * - Servo: start-up low / high range
+     - 500 us
+     - 476 us / 1237 us (tt_bcs_cold, misses as at the corners)
+   * - Servo: overload recovery
+     - 1000 us
+     - 691 us (tt_wcs_hot)
+   * - Servo: supply step, low / high range
+     - 20 mV
+     - 27.1 mV (tt_bcs_cold, misses as at the corners) / 5.8 mV
+   * - Servo: toggle with ±40 mV of input DC
+     - 20 us
+     - 2.18 us (ff_hot_3v0)
+
+Nothing misses at a crossing that does not also miss at a locked corner, so no crossing is added as a row.
+
+Gate stress at 3.6 V
+--------------------
+
+The filter was run at 3.6 V with the kit's safe-operating-area check on (``make soa``, configuration ``benches/soa.toml``: toggle and start-up benches at tt and at ff_cold, SWSOA = 1). The sg13_hv model cards warn above 3.0 V on gate-source, gate-drain, gate-bulk and drain-source, and above 1.6 V on the bulk junctions. ngspice prints the warnings without a time, and the operating-point iterations print values of several volts that no converged solution reaches, so we read the converged operating point at 3.6 V and compared each kind of warning with the SG13G2 Process Specification (Rev. 1.2), Sections 2.4 and 2.5 (HV-NMOS and HV-PMOS):
+
+- Gate oxide. The process specification allows VGS up to 3.3 V at 27 C for the HV devices. The range inverters (Ip1, In1, Ip2, In2) swing their gates rail to rail, so one device of each sees 3.6 V. The range switches Msw and Mswa (gate on ``hi`` at 0 V, well on vdd) and the finger switches Mon and Moff (gate on ``hi`` or ``hi_b`` at 3.6 V, bulk on vss) see 3.6 V from gate to bulk, and Mon 3.04 V from gate to source in the high range. These warnings are real: the supply range is the specification's, so no circuit change is made, and the stress is stated in the README.
+- Drain-source. Up to 3.6 V, where the process specification gives a drain-source breakdown of at least 5.3 V (BVDSSNHV045, BVDSSPHV04). Not a real stress.
+- Bulk junctions. Up to 3.6 V against a card limit of 1.6 V, where the process specification gives a junction breakdown of 12 V (BVNPWhv, BVPNWhv). Not a real stress.

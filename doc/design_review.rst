@@ -93,3 +93,43 @@ Second review
      - can miss f3db_high after layout
      - Once the filter is drawn, the ac, step, thd, noise and toggle rows and the mismatch rows go into the drawn-cell configuration with unchanged limits. The layout is not drawn yet.
      - Listed in ``signoff/pending``.
+
+Review of the first servo
+-------------------------
+
+The first servo (a weak-inversion sense pair into a MOS integrator returned to vss, steering a degenerated PMOS from vdd against a fixed 4 uA sink at z) was read again and each case was run on the schematic netlists from a real state rather than from the operating point. The transconductor and the servo were then redesigned. The auxiliary pair and the new servo are described in ``doc/design_notes.rst``. Figures marked CI come from ``signoff run signoff/thicap.toml`` on this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - SV-1
+     - At power-up from zero the integrator capacitor started at vss, so the injector ran well above the sink and z sat 0.2 to 0.46 V above ``ref`` for 2.3 to 5.1 ms.
+     - pole off for ms after power-up
+     - Cs now returns to ``ref``, so s starts at ``ref`` with the supply, where the auxiliary pair is balanced.
+     - Own row servo_startup_low (CI): 277 to 498 us over the corners, against 500 us. The same case in the high range, own row servo_startup_high, misses (1270 us at ss_cold) and is listed in ``signoff/pending``.
+   * - SV-2
+     - A 5 ms overload at ±150 mV wound the integrator to a rail, and z stayed more than 10 mV from ``ref`` for up to 5.5 ms after release.
+     - bandwidth undefined for ms
+     - The detectors grow exponentially with the error, so s slews at up to the full tail current while z is far off, and two diode-connected PMOS clamp s at about ±0.4 V from ``ref``, just past full steering of the auxiliary pair. A ±150 mV overload needs only ±150 mV at s and leaves it unclamped.
+     - Own rows servo_overload_plus and servo_overload_minus (CI): 427 to 705 us, against 1000 us. A 1 V overload (scratch run) clamped s at +0.37 and -0.43 V and recovered in 0.67 ms at tt.
+   * - SV-3
+     - A 0.3 V supply step moved z by 132 to 186 mV, because the injector's drive followed vdd.
+     - pole and THD off for ms after supply steps
+     - The correction is now the imbalance of a pair whose second gate is ``ref``, and Cs and Cz return to ``ref``. What remains comes from the bench's 2 pF load, which returns to ground: ``out`` lags ``ref`` through R1 during the edge and z moves b times that. With the load removed the same step moves z by 4 mV (scratch run).
+     - Own rows servo_supply_step_low and servo_supply_step_high (CI): 15.4 to 30.3 mV in the low range against 20 mV, which misses at four corners and is listed in ``signoff/pending``, and 3.9 to 6.8 mV in the high range.
+   * - SV-4
+     - After a range toggle with 25 to 40 mV of input DC, z stepped 49 to 90 mV and took up to 1.5 ms to return, because the held correction did not scale with the tail current.
+     - pole off by 10 % for a ms after each toggle
+     - The auxiliary pair has the size of the main pair, and its tail is a copy of the main tail, switched by the same signal. A given input DC then needs the same g - ``ref`` in both ranges, and a toggle leaves z balanced.
+     - Own rows servo_toggle_dc_plus and servo_toggle_dc_minus (CI): at most 2.2 us at every corner and crossing, against 20 us.
+   * - SV-5
+     - The fixed 4 uA sink bounded the positive correction, and the low pole reached 136.2 kHz at ff_cold with 100 mV of input DC.
+     - misses f3db_low
+     - The auxiliary pair corrects in both directions up to full steering of its own tail, which covers the main pair's imbalance at ±100 mV in both ranges. The input DC range in the README is now ±100 mV.
+     - Own rows f3db_low_dc_minus and f3db_low_dc_plus at ±100 mV (CI): 87.2 to 131.0 kHz. The gm of the main pair compresses at 100 mV, which is what raises the pole by up to 6 %.

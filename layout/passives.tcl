@@ -10,7 +10,7 @@ namespace eval passives {
 
     variable cz_size 25.0        ;# z pole near 1.3 MHz at tt
     variable cvc_size 25.0       ;# about 1 pF on vc, many times the finger gate
-    variable cs_size 45.0        ;# servo capacitor, follows the servo redesign
+    variable cs_size 55.0        ;# servo integrator Cs, 4.5 pF
 
     # R1, 20 kOhm as straight segments in series (77.5 um in all)
     variable r1_w 1.0

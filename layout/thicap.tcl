@@ -21,10 +21,15 @@ namespace eval top {
     variable nets {in out w vss z s vc ref hi hi_b bp vdd ibias range}
     variable ports {in out ref ibias range vdd vss}
 
-    # Blocks by row, left to right. The upper row is turned upside down so
-    # that its pins face the channel too.
-    variable lower {thicap_r1 thicap_cmain thicap_csmall}
-    variable upper {thicap_gmlay thicap_servo_lay thicap_tri thicap_buffer thicap_biasgen}
+    # Blocks by row, left to right. The capacitors lie over the lower row,
+    # because their plates use only Metal5 and TopMetal1 and the blocks under
+    # them only Metal1 and Metal2. The servo sits under the ref plate of the
+    # small capacitors, which shields its picoamp node s. The upper row is
+    # turned upside down so that its pins face the channel too.
+    variable lower {thicap_gmlay thicap_servo_lay thicap_r1}
+    variable plates {thicap_cmain thicap_csmall}
+    variable upper {thicap_tri thicap_buffer thicap_biasgen}
+    variable plate_clear 2.0     ;# riser to a capacitor's via stack, which is wider than its pin
 }
 
 proc top::snap {value} {
@@ -94,7 +99,9 @@ proc top::draw {} {
     variable nets
     variable ports
     variable lower
+    variable plates
     variable upper
+    variable plate_clear
     variable via_half
 
     # BLOCKS
@@ -107,7 +114,7 @@ proc top::draw {} {
     gm::draw
     thicap_servo_lay
     set info {}
-    foreach cell [concat $lower $upper] {
+    foreach cell [concat $lower $plates $upper] {
         dict set info $cell [block_info $cell]
     }
 
@@ -116,7 +123,7 @@ proc top::draw {} {
 
     # CHANNEL
     set lower_height 0
-    foreach cell $lower {
+    foreach cell [concat $lower $plates] {
         set lower_height [expr {max($lower_height, [dict get $info $cell height])}]
     }
     set y $lower_height
@@ -142,6 +149,42 @@ proc top::draw {} {
         box values [snap $x]um 0um [snap $x]um 0um
         getcell $cell
         set height [dict get $info $cell height]
+        foreach {net px} [dict get $info $cell pins] {
+            lappend stubs [list $net [expr {$x + $px}] $height $cell]
+        }
+        set x [expr {$x + [dict get $info $cell width] + $gap}]
+    }
+
+    # The capacitors go over the lower row from the left, each moved right in
+    # steps until its risers keep clear of every riser below it.
+    set x 0.0
+    foreach cell $plates {
+        set height [dict get $info $cell height]
+        for {set tries 0} {$tries < 400} {incr tries} {
+            set clear 1
+            foreach {net px} [dict get $info $cell pins] {
+                foreach stub $stubs {
+                    lassign $stub other ox
+                    set room [expr {([width_of $net] + [width_of $other]) / 2.0 + $plate_clear}]
+                    if {abs($x + $px - $ox) < $room} {
+                        set clear 0
+                        break
+                    }
+                }
+                if {!$clear} {
+                    break
+                }
+            }
+            if {$clear} {
+                break
+            }
+            set x [expr {$x + 0.5}]
+        }
+        if {!$clear} {
+            error "$cell: no place clear of the risers below it"
+        }
+        box values [snap $x]um 0um [snap $x]um 0um
+        getcell $cell
         foreach {net px} [dict get $info $cell pins] {
             lappend stubs [list $net [expr {$x + $px}] $height $cell]
         }

@@ -15,7 +15,7 @@ C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 160 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mtu1
 l=20u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -29,10 +29,10 @@ N -20 0 -60 0 {lab=ibias}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 N 20 0 100 0 {lab=vss}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Up tail near 4 nA: three long devices in series} -60 70 0 0 0.25 0.25 {layer=4}
+T {Up tail near 8 nA: three long devices in series} -60 70 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 0 {name=Mtu2
 l=20u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {on the ibias gate} 380 70 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 0 0 0 {name=Mtu3
 l=20u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 980 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Up tail, last of three} 820 70 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=Mtd1
 l=20u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 100 240 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {Down tail, same as the up tail} -60 310 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 240 0 0 {name=Mtd2
 l=20u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 540 240 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {Down tail, second of three} 380 310 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 240 0 0 {name=Mtd3
 l=20u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -116,7 +116,7 @@ N 900 240 980 240 {lab=vss}
 C {devices/lab_pin.sym} 980 240 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {Down tail, last of three} 820 310 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=Mu
-l=16u
+l=32u
 w=1u
 ng=1
 m=1
@@ -131,7 +131,7 @@ N -20 480 -60 480 {lab=z}
 C {devices/lab_pin.sym} -60 480 0 0 {name=l27 sig_type=std_logic lab=z}
 N 20 480 100 480 {lab=vss}
 C {devices/lab_pin.sym} 100 480 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Up detector, 1/80 of Mur, long for matching. In weak inversion} -60 550 0 0 0.25 0.25 {layer=4}
+T {Up detector, 1/160 of Mur, long for matching. In weak inversion} -60 550 0 0 0.25 0.25 {layer=4}
 T {its current rises exponentially with z - ref,} -60 575 0 0 0.25 0.25 {layer=4}
 T {so a large error slews s fast} -60 600 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 480 0 0 {name=Mur
@@ -152,7 +152,7 @@ N 460 480 540 480 {lab=vss}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {Holds tu near ref - Vgs and takes most of the tail} 380 550 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 480 0 0 {name=Mdr
-l=16u
+l=32u
 w=1u
 ng=1
 m=1
@@ -289,7 +289,7 @@ N 20 1200 100 1200 {lab=vss}
 C {devices/lab_pin.sym} 100 1200 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {Sinks the down current from s} -60 1270 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 1200 0 0 {name=Mcu
-l=2u
+l=13u
 w=0.5u
 ng=1
 m=1
@@ -305,10 +305,12 @@ C {devices/lab_pin.sym} 380 1200 0 0 {name=l67 sig_type=std_logic lab=ref}
 N 460 1200 540 1200 {lab=s}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l68 sig_type=std_logic lab=s}
 T {Clamp, well on s. Conducts once s is about} 380 1270 0 0 0.25 0.25 {layer=4}
-T {0.4 V above ref, just past full steering of} 380 1295 0 0 0.25 0.25 {layer=4}
-T {the auxiliary pair, so an overload cannot wind s up} 380 1320 0 0 0.25 0.25 {layer=4}
+T {0.45 V above ref, just past full steering of} 380 1295 0 0 0.25 0.25 {layer=4}
+T {the auxiliary pair, so an overload cannot wind s up.} 380 1320 0 0 0.25 0.25 {layer=4}
+T {Narrow and long, so that its leakage at 125 C} 380 1345 0 0 0.25 0.25 {layer=4}
+T {stays well under the detector current} 380 1370 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 1200 0 0 {name=Mcd
-l=2u
+l=13u
 w=0.5u
 ng=1
 m=1
