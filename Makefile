@@ -78,7 +78,7 @@ crossing: netlist
 # The kit's safe-operating-area warnings at 3.6 V, counted by device
 soa: netlist
 	$(SIGNOFF) sim benches/soa.toml toggle startup --samples 0 -j $(JOBS) --out build/soa
-	grep -h -i 'soa' build/soa/spec/*/*/run.log | sed 's/ at time.*//' | sort | uniq -c | sort -rn
+	grep -h 'has exceeded' build/soa/spec/*/*/run.log | sed -E 's/.*PSP103VA: (V[a-z]+)=.*/\1/' | sort | uniq -c
 
 # Datasheet plots: the response from the ac testbench at each corner on the
 # extracted layout, and the layout itself

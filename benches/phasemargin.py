@@ -7,38 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
+from wrtable import read_table as read_wrdata
+
 COLUMNS = ["freq", "tmag_low", "tphase_low", "tmag_high", "tphase_high", "zmag_low", "tmag_servo", "tphase_servo"]
 MIN_POINTS = 20
 
 
 def read_table(path):
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty file")
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number") from None
-    if len(rows) < MIN_POINTS:
-        raise ValueError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite value")
-    table = {name: data[:, header.index(name)] for name in COLUMNS}
-    if np.any(table["freq"] <= 0) or np.any(np.diff(table["freq"]) <= 0):
+    table = read_wrdata(path, COLUMNS, MIN_POINTS)
+    if np.any(table["freq"] <= 0):
         raise ValueError(f"{path}: frequency not positive and increasing")
     return table
 

@@ -7,37 +7,17 @@ from pathlib import Path
 
 import numpy as np
 
+from wrtable import read_table as read_wrdata
+
 MIN_POINTS = 20
 
 
 def read_table(path):
     lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty file")
-    header = lines[0].split()
+    header = lines[0].split() if lines else []
     if not header or header[0] != "time":
         raise ValueError(f"{path}: first column must be time")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number") from None
-    if len(rows) < MIN_POINTS:
-        raise ValueError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time not increasing")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    return read_wrdata(path, header, MIN_POINTS)
 
 
 def window(time, start, stop):

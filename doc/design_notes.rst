@@ -51,19 +51,24 @@ The DC sweep at ss_cold holds two copies of the multiplier cells, one to find th
 Offset servo redesign
 ---------------------
 
-The servo now works through an auxiliary PMOS pair in ``thicap_gm`` (Mx with its gate on the servo output, My with its gate on ``ref``). It has the size of the main pair and its own copy of the main tail, switched by the same ``hi``. Both pairs drain into the one NMOS mirror, which is twice as wide. ``thicap_servo`` integrates z - ``ref`` on Cs, which returns to ``ref``. Its detectors are two weak-inversion pairs of ratio about 1:80. While z is near ``ref`` they act as a slow linear OTA (crossover near 0.7 kHz in the low range), and while z is far off the small device's current grows exponentially, up to the whole 4 nA tail, so s slews quickly. Two diode-connected PMOS clamp s at about ±0.4 V from ``ref``.
+The servo now works through an auxiliary PMOS pair in ``thicap_gm`` (Mx with its gate on the servo output, My with its gate on ``ref``). It has the size of the main pair and its own copy of the main tail, switched by the same ``hi``. Both pairs drain into the one NMOS mirror, which is twice as wide. ``thicap_servo`` integrates z - ``ref`` on Cs, which returns to ``ref``. Its detectors are two weak-inversion pairs of ratio about 1:120. While z is near ``ref`` they act as a slow linear OTA (crossover 0.7 to 1.4 kHz in the low range), and while z is far off the small device's current grows exponentially, up to the whole 8 nA tail, so s slews quickly. Two long diode-connected PMOS clamp s at about ±0.4 V from ``ref``.
 
 The failures below were met while it was designed. Scratch runs are hand-written decks or ``signoff sim`` runs outside the project, at the corners named.
 
 Detector ratio against THD and the step pole
 --------------------------------------------
 
-With a detector ratio of 1:40 the servo crossed over at 1.7 kHz. Overload recovery was fast (326 and 344 us at tt), but the step pole read 92.4 kHz against 97.1 kHz from .ac, the low-range overshoot was 2.7 % and THD was -49.5 dBc at tt, because the detectors' exponential law reaches the 10 kHz signal at z. A ratio of 1:120 gave 0.52 kHz, a step pole of 95.7 kHz and -52.5 dBc, but recovery from the overload took longer than 1 ms at ss_cold. We settled on 1:80 (0.6 to 0.85 kHz over the corners), which recovers in at most 705 us (CI). With the servo held at its operating point, THD at tt was -56.5 dBc (scratch run), so the detectors still cost a few dB of THD.
+The detector ratio sets the servo's small-signal speed. With a ratio of 1:40 the servo crossed over at 1.7 kHz. Overload recovery was fast (326 and 344 us at tt), but the step pole read 92.4 kHz against 97.1 kHz from .ac, the low-range overshoot was 2.7 % and THD was -49.5 dBc at tt, because the detectors' exponential law reaches the 10 kHz signal at z. A ratio of 1:120 gave 0.52 kHz, a step pole of 95.7 kHz and -52.5 dBc, but recovery from the overload took longer than 1 ms at ss_cold. A ratio of 1:80 recovered in at most 705 us, but power-up with 100 mV of input DC then took 544 to 565 us at the hot corners. With twice the tail current (8 nA), longer clamps and a ratio of 1:120 the servo crosses over at 0.7 to 1.4 kHz, power-up with input DC takes at most 423 us and overload recovery at most 460 us (CI). The price is THD, -44.2 dBc at ff_cold, and the step pole at tt, 91.6 kHz against 97.3 kHz from .ac, within the 90 kHz limit of function_low_tt by 1.8 %. With the servo held at its operating point, THD at tt was -56.5 dBc (scratch run), so the detectors cost several dB of THD.
 
 Offset left by small detector devices
 -------------------------------------
 
-The first detectors and mirrors were 0.5 by 2 um and 1 by 4 um. Their mismatch is the offset that the servo leaves at z, and the 20-seed run at tt reached -15.1 mV against the 10 mV of zoffset_low_mismatch (CI run of that tree). The detectors' small devices are now 1 by 16 um, the tails 0.6 by 20 um and the mirrors 1 by 8 um, which gives -7.7 to 4.5 mV over the same seeds (sigma 3.1 mV). Mirrors of 2 by 8 um gave sigma 2.5 mV, but slowed their picoamp nodes enough that start-up in the low range took 630 us at tt (scratch run).
+The first detectors and mirrors were 0.5 by 2 um and 1 by 4 um. Their mismatch is the offset that the servo leaves at z, and the 20-seed run at tt reached -15.1 mV against the 10 mV of zoffset_low_mismatch (CI run of that tree). The detectors' small devices are now 1 by 24 um, the tails 1.2 by 20 um and the mirrors 1 by 8 um, which gives -7.2 to 4.7 mV over the same seeds at tt and -6.8 to 7.8 mV at the hot corners (CI). Mirrors of 2 by 8 um gave sigma 2.5 mV, but slowed their picoamp nodes enough that start-up in the low range took 630 us at tt (scratch run).
+
+Clamp leakage at 125 C
+----------------------
+
+The first clamps were 0.5 by 2 um. At ff_hot with 100 mV of input DC, s sits about 94 mV from ``ref``, and the clamps then leaked 28 and 19 pA out of s against detector currents near 100 pA, which left z 17.8 mV from ``ref`` (found in review, scratch runs). Clamps of 0.5 by 13 um and detector tails of twice the current bring this to 4.7 mV (CI, own row zoffset_low_dc_plus). A 0.3 um wide clamp failed the kit's minimum active area (Act.d) in the drawn servo.
 
 Supply step with a grounded load
 --------------------------------
@@ -71,22 +76,24 @@ Supply step with a grounded load
 The supply row holds |z - ``ref``| within 20 mV while vdd steps by 0.3 V in 1 us, with ``ref`` and the input at vdd/2. The bench's 2 pF load returns to ground, so ``out`` must be charged through R1 while ``ref`` moves, and it lags by about (R_s + R1) C_L dV/dt (1 - exp(-1 us/tau)). z follows ``out`` - ``ref`` with gain b, which gives about 19 mV at tt before any other effect. Recorded attempts:
 
 - First servo with Cz and Cs returned to ``ref`` (scratch runs): 21.1 mV at tt, 21.6 at ss_cold, 14.9 at ss_hot, 29.1 at ff_cold and 19.4 at ff_hot. The same deck with the load cut to 1 fF gave 4.1 mV at tt, which confirms that the load is the cause.
-- Final servo (CI): 15.4 to 30.3 mV, worst at ff_cold. The high range, where b is about 0.7, stays within 6.8 mV.
+- Servo with the auxiliary pair and enlarged detectors (CI): 15.4 to 30.3 mV, worst at ff_cold.
+- Present servo, detector ratio 1:120 (CI): 15.3 to 30.0 mV, worst at ff_cold. The high range, where b is about 0.7, stays within 6.2 mV.
 
-Cz was moved from vss to ``ref`` as part of the first attempt, because a grounded Cz with R_MOS makes z lag ``ref`` by about R_MOS Cz dV/dt (15 mV at tt). No circuit change of the IP removes the load term, which scales as (C_L / C) times the step on ``ref``. The row stays listed in ``signoff/pending`` with its figure.
+Cz was moved from vss to ``ref`` as part of the first attempt, because a grounded Cz with R_MOS makes z lag ``ref`` by about R_MOS Cz dV/dt (15 mV at tt). No circuit change of the IP removes the load term, which scales as (C_L / C) times the step on ``ref`` and is the multiplier's correct answer to a real lag of ``out``. The three attempts and this analysis show the row out of reach with the specification's 10 pF and the bench's grounded load. It stays listed in ``signoff/pending`` with its figure.
 
-Start-up in the high range
---------------------------
+Servo speed in the high range
+-----------------------------
 
-The specification asks for z within 10 mV of ``ref`` 0.5 ms after power-up, and we hold both ranges to it. In the high range the servo's loop gain is b, about 0.7 against 6.4 in the low range, so its time constant is about nine times longer. The power-up ramp leaves s about 20 mV from its final value, which puts z near -15 mV for a millisecond. Recorded attempts:
+The specification asks for z within 10 mV of ``ref`` 0.5 ms after power-up and 1 ms after an overload, and we hold the high range to it too. There the servo's loop gain is b, about 0.7 against 6.4 in the low range, so its time constant is about nine times longer (2 ms). The power-up ramp leaves s about 20 mV from its final value, and an overload about 150 mV, and both decay that slowly. Since a 1 ms limit cannot be told from a settling time that runs past the transient, the high-range rows take the largest |z - ``ref``| over the interval in which z must already be within 10 mV (0.5 to 2 ms after power-up, 1 to 2 ms after release). Recorded attempts:
 
-- Small detector devices: 1334 us at ss_cold (CI run of that tree).
-- Enlarged detectors, the present tree: 1270 us at ss_cold, 252 to 1270 us over the corners (CI).
+- Small detector devices: 1334 us to settle at ss_cold after power-up (CI run of that tree).
+- Enlarged detectors: 1270 us at ss_cold (CI run of that tree).
 - Mirror of the transconductor at 16 um length, to cut its systematic offset: 1189 to 1208 us at ss_cold (scratch runs), so the offset was not the cause, and the change was not kept.
+- Detector tails switched with the range, a second stack of eight units per detector turned on by ``hi`` (scratch runs at ss_cold, ss_hot and ff_cold): start-up in the high range fell to 62 to 113 us, but the return to the low range with 40 mV of input DC then took 96 to 159 us against 20 us, and ss_cold stopped with a time step too small at the edge. The tail steps by eight units at once, and the down detector reaches s through two mirrors while the up detector needs one, so the two paths answer at different speeds and the difference lands on s. Not kept.
+- Output mirrors switched with the range, eight more units on each side turned on into s by ``hi`` and ``hi_b`` (scratch runs at the four outer corners): overload recovery in the high range became 0.2 to 0.8 mV at 1 ms, but the switched-off units leak into s at 125 C, which left z 12.4 mV from ``ref`` at ff_hot in the low range, and the return to the low range took 80 to 130 us. Not kept.
+- Present tree, detector ratio 1:120 (CI): |z - ``ref``| from 0.5 to 2 ms after power-up is 7.8 to 11.9 mV (worst ss_cold), and from 1 to 2 ms after an overload 23.5 to 37.4 mV (worst ss_hot).
 
-- Detector tails switched with the range, a second stack of eight units per detector turned on by ``hi`` (scratch runs at ss_cold, ss_hot and ff_cold): start-up in the high range fell to 62 to 113 us, but the return to the low range with 40 mV of input DC then took 96 to 159 us against 20 us, and ss_cold stopped with a time step too small at the edge. The tail steps by eight units at once, and the down detector reaches s through two mirrors while the up detector needs one, so the two paths answer at different speeds and the difference lands on s. The change was not kept.
-
-The row stays listed in ``signoff/pending``. A tail that changes slowly, or up and down paths of equal depth, would be the next attempt.
+The rows stay listed in ``signoff/pending``. A servo whose speed scales with the range needs up and down paths of equal depth, so that a change of their current leaves s alone, and no switched device on s.
 
 Settling figures voided by rounded time
 ---------------------------------------
@@ -126,45 +133,51 @@ The passives at their slow (wcs) and fast (bcs) corners against typical transist
      - Worst at a crossing
    * - -3 dB frequency, low range
      - 70 to 135 kHz
-     - 75.7 kHz (tt_wcs_cold), 124.1 kHz (tt_bcs_hot)
+     - 75.6 kHz (tt_wcs_cold), 124.0 kHz (tt_bcs_hot)
    * - -3 dB frequency, high range
      - 300 to 520 kHz
-     - 319.3 kHz (tt_wcs_cold), 469.9 kHz (tt_bcs_hot)
+     - 319.3 kHz (tt_wcs_cold), 469.8 kHz (tt_bcs_hot)
    * - Same, low range, ±100 mV of input DC
      - 70 to 135 kHz
-     - 84.6 kHz (tt_wcs_cold), 131.1 kHz (tt_bcs_hot)
+     - 84.6 kHz (tt_wcs_cold), 130.9 kHz (tt_bcs_hot)
    * - Pole from a transient, low and high range
      - 70 to 135 and 300 to 520 kHz
-     - 75.2 and 318.1 kHz (tt_wcs_cold), 123.3 and 472.7 kHz (tt_bcs_hot)
+     - 72.7 and 318.2 kHz (tt_wcs_cold), 122.7 and 472.8 kHz (tt_bcs_hot)
    * - THD, 10 kHz, 20 mVpp, low range
      - -40 dBc
-     - -46.7 dBc (tt_wcs_cold)
+     - -43.8 dBc (tt_wcs_cold)
    * - Noise, 1 kHz to 1 MHz, low range
      - 80 uVrms
-     - 39.6 uVrms (tt_wcs_hot)
+     - 39.5 uVrms (tt_wcs_hot)
    * - Peaking and overshoot
      - 1 dB and 10 %
-     - 0.012 dB and 2.7 %
+     - 0.044 dB and 4.3 % (tt_wcs_cold)
    * - Settling after a toggle
      - 20 us
-     - 1.80 us (tt_wcs_hot)
+     - 1.85 us (tt_wcs_hot)
    * - Phase margin, multiplier and servo loops
      - 45 deg
-     - 79.3 deg and 85.2 deg
-   * - Servo: start-up low / high range
+     - 79.5 deg (tt_bcs_cold) and 84.6 deg (tt_bcs_hot)
+   * - Servo: power-up, low range, and with ±100 mV of input DC
      - 500 us
-     - 476 us / 1237 us (tt_bcs_cold, misses as at the corners)
-   * - Servo: overload recovery
+     - 328 us (tt_wcs_hot) and 487 us (tt_bcs_cold)
+   * - Servo: power-up, high range, |z - ``ref``| from 0.5 to 2 ms
+     - 10 mV
+     - 12.3 mV (tt_bcs_cold), misses as at the corners
+   * - Servo: overload recovery, low range
      - 1000 us
-     - 691 us (tt_wcs_hot)
+     - 448 us (tt_wcs_hot)
+   * - Servo: overload, high range, |z - ``ref``| from 1 to 2 ms
+     - 10 mV
+     - 36.9 mV (tt_wcs_hot), misses as at the corners
    * - Servo: supply step, low / high range
      - 20 mV
-     - 27.1 mV (tt_bcs_cold, misses as at the corners) / 5.8 mV
+     - 26.7 mV (tt_bcs_cold), misses as at the corners / 5.8 mV
    * - Servo: toggle with ±40 mV of input DC
      - 20 us
-     - 2.18 us (ff_hot_3v0)
+     - 0.99 us (ff_hot_3v0)
 
-Nothing misses at a crossing that does not also miss at a locked corner, so no crossing is added as a row.
+Nothing misses at a crossing that does not also miss at a locked corner, so no crossing is added as a row. The thinnest margin is the power-up with 100 mV of input DC at tt_bcs_cold, 487 us against 500 us.
 
 Gate stress at 3.6 V
 --------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The thicap architecture was reviewed by reading before any circuit existed, and a second reading of it and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists of this tree, at the five corners. Other runs are named where they are used.
+The thicap architecture was reviewed by reading before any circuit existed, and a second reading of it and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The first circuit's servo was then reviewed again, with each case run, and the servo that replaced it had a review of its own. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists of this tree, at the five corners, and figures marked extracted from ``signoff run signoff/thicap_layout.toml``. Other runs are named where they are used.
 
 First review
 ------------
@@ -18,13 +18,13 @@ First review
    * - DR-1
      - A triode with its well on ``ref`` conducts k(V_ov v + (n/2) v²). At ss_cold, 20 mVpp at 10 kHz gives about -40 dBc at ``out``.
      - misses thd_low
-     - Confirmed on the first cut: -40.6 dBc at ss_cold with the well on ``ref``. The first finger's well now sits on z, which leaves 1 - n/2 of the square term. The replica and the second finger stay on ``ref``. On this tree the well on ``ref`` gives -41.5 dBc at ss_cold and the well on z gives -56.3 dBc (thd bench at each corner, the first on a copy with the well moved back).
-     - thd_low at five corners (CI, -55.8 dBc worst). Leaf DC sweep at ss_cold (``make dcsweep``): a1 = -6.31, a2 = 10.6 /V, a3 = 0.05 /V², incremental gain 1.35 times its mid value at -57.9 mV and half of it at -131 mV.
+     - Confirmed on the first cut: -40.6 dBc at ss_cold with the well on ``ref``. The first finger's well now sits on z, which leaves 1 - n/2 of the square term. The replica and the second finger stay on ``ref``. On the first circuit the well on ``ref`` gave -41.5 dBc at ss_cold and the well on z -56.3 dBc (thd bench at each corner, the first on a copy with the well moved back).
+     - thd_low at five corners (CI, -44.2 dBc worst at ff_cold, where the servo's detectors now cost most; extracted -43.5 dBc). Leaf DC sweep at ss_cold (``make dcsweep``): a1 = -6.31, a2 = 10.6 /V, a3 = 0.05 /V², incremental gain 1.35 times its mid value at -57.9 mV and half of it at -131 mV.
    * - DR-2
      - Steps of 10 mV move z by 66 mV and the triode conductance by 20 %, so a pole read from such steps is off by up to 15 %.
      - misses function_low
      - The step bench reads the pole from 1 mV steps, as the mean of both edges. Overshoot comes from 20 mV steps.
-     - Step against ac (CI): 96.4 against 97.7 kHz at tt (-1.3 %), 106.3 against 107.9 kHz at ff_cold (-1.4 %). The estimator runs on a linear RC of known pole in ``tests/test_steppole.py``.
+     - Step against ac (CI): 91.6 against 96.0 kHz at tt (-4.6 %), 100.6 against 105.9 kHz at ff_cold (-5.0 %). The servo, now faster, adds a slow tail to the step that reads the pole low. The estimator runs on a linear RC of known pole in ``tests/test_steppole.py``.
    * - DR-3
      - The buffer's output resistance lies in series with C and lowers the high-range pole by 3 to 9 %. A model with an ideal buffer misses model_pole_high.
      - misses model_pole_high
@@ -34,32 +34,32 @@ First review
      - In the low range the opened loop is a band-pass that rises through unity near 140 kHz at a large lead. A margin read at the first crossing cannot fail.
      - stability_low cannot fail
      - The margin is read at the last falling unity crossing, and the crossover is printed.
-     - ``tests/test_phasemargin.py``: a band-pass loop with a 30 degree margin, two falling crossings in both orders, a loop that stays below unity. Stability bench (CI): 83.7 degrees at 5.5 MHz at tt, 77.7 degrees worst (ff_cold).
+     - ``tests/test_phasemargin.py``: a band-pass loop with a 30 degree margin, two falling crossings in both orders, a loop that stays below unity. Stability bench (CI): 84.1 degrees at 5.4 MHz at tt, 78.3 degrees worst (ff_cold).
    * - DR-5
      - A DC level at z moves b by n v0 / V_ov. Input DC, the replica current in the ``ref`` source and the offset at z each move the low pole by 5 to 10 %.
      - can miss f3db_low
      - An offset servo holds z at ``ref`` (see the second review). The replica runs at 2 uA. The input limit of ±2 mV is dropped.
-     - ac prints z - ref (CI): -1.8 to -0.8 mV over the corners, and own rows hold it within ±10 mV, also over 20 seeds.
+     - ac prints z - ref (CI): 0.2 to 3.3 mV over the corners, and own rows hold it within ±10 mV, also over 20 seeds and with ±100 mV of input DC.
    * - DR-6
      - Corner shifts add linearly, and rppd rises with temperature, so the pole's extremes lie where the passives and temperature push the same way.
      - misses f3db_low at a crossing
      - Five corners. Every row runs at each, and mismatch runs at the outer four as own rows.
-     - CI: 79.8 to 124.5 kHz and 323.7 to 477.6 kHz. Crossing of fast transistors at 125 C with 3.0 V (``make crossing``): 124.1 and 471.0 kHz, THD -61.2 dBc.
+     - CI: 78.2 to 123.2 kHz and 320.5 to 474.1 kHz, extracted 78.0 to 122.5 kHz and 320.1 to 473.0 kHz. The crossings (``make crossing``) are listed in ``doc/design_notes.rst``.
    * - DR-7
      - At ss_cold the loop gain reaches 6. A z pole near 10 MHz, the w pole near 30 MHz and a mirror pole leave 42 to 44 degrees.
      - misses stability_low
      - Cz of 1 pF puts the z pole near 1.3 MHz at tt. The stability bench keeps the real replica on vc.
-     - Stability bench (CI): at ss_cold 80.1 degrees, crossover 6.0 MHz, z pole 1.36 MHz.
+     - Stability bench (CI): at ss_cold 80.5 degrees, crossover 5.9 MHz, z pole 1.14 MHz. The servo's detectors add gate capacitance at z, which lowered the z pole from 1.36 MHz.
    * - DR-8
      - Entering the high range, the second finger's gate joins vc from a rail, and charge sharing lifts vc and switches the triode off for microseconds.
      - degrades settle_to_high
      - The second finger is short and vc carries 1 pF. Its two gate switches take hi and hi_b, and the weak pull-up of the first inverter delays the rise of hi_b, so they break before they make. A scratch run of the toggle deck at tt found gaps of 0.5 ns entering and 0.3 ns leaving the high range, which is thin. The finger is held off at ``ref`` rather than at vdd, which cuts the swing on its gate from about 3 V to 1.3 V.
-     - Toggle bench (CI): vc moves 24 mV at tt (0.413 to 0.437 V) and 32 mV at worst (ff_cold), settling 0.61 us to the high range and 0.99 us worst.
+     - Toggle bench (CI): vc moves 22 mV at tt (0.413 to 0.435 V) and 29 mV at worst (ff_cold). Settling takes 0.87 us to the high range and 1.46 us to the low range at tt, 1.88 us worst (ss_hot).
    * - DR-9
      - At 3.6 V the inverters and switches see more than the 3.3 V gate-source maximum of the process specification.
      - reliability
      - The supply range is the specification's, so no circuit change. It is stated in the README.
-     - The run at 3.6 V with the kit's SOA checks on is not made yet; listed in ``signoff/pending``.
+     - The run at 3.6 V with the kit's SOA checks on (``make soa``) is recorded in ``doc/design_notes.rst``: the gate stress of the inverters and switches is real, the drain and junction warnings are not.
    * - DR-10
      - On the first budgets the dynamic range is 41 to 44 dB, short of the 52 dB stretch row.
      - stretch row
@@ -81,18 +81,18 @@ Second review
    * - R2-1
      - A steady shunt current puts DC on the input. In the low range z moves by about b times that DC, and the triode's conductance with it. On the first cut, 19 mV below ``ref`` gave 47.5 kHz at ss_cold and 25 mV above gave 154.3 kHz at ff_hot (ac bench at each corner, before the servo).
      - misses f3db_low
-     - Offset servo at z: a weak-inversion pair senses z - ref into a 7.5 pF integrator, which steers a degenerated PMOS against a fixed 4 uA sink at z. Its loop crosses unity near 0.4 kHz, so the multiplier is whole from a few kHz up.
-     - Own rows f3db_low_dc_minus and f3db_low_dc_plus (CI): 80.2 to 124.9 kHz, within 0.5 % of the pole at ``ref``. Servo phase margin 89 degrees (own row stability_servo).
+     - Offset servo at z. The first one (a weak-inversion pair into a 7.5 pF integrator, steering a degenerated PMOS against a fixed 4 uA sink at z) was replaced after the review below by an auxiliary pair in the transconductor.
+     - Own rows f3db_low_dc_minus and f3db_low_dc_plus, now at ±100 mV (CI): 87.1 to 130.3 kHz. Servo phase margin 84.9 degrees worst (own row stability_servo).
    * - R2-2
      - The offset term of b is about 15 % at ff_cold, not 4 %, and no mismatch run covers the corners where the pole is extreme.
      - can miss f3db_low
      - The servo removes the offset term: z - ref over 20 seeds has a sigma of 1.2 to 1.5 mV, against 4.7 mV on the first cut (ac bench, 20 seeds at tt, before the servo). Mismatch runs at the four outer corners as own rows.
-     - Own rows f3db_low_mismatch_ends and f3db_high_mismatch_ends (CI): 78.8 to 128.5 kHz and 320.5 to 482.2 kHz over 80 seeded runs.
+     - Own rows f3db_low_mismatch_ends and f3db_high_mismatch_ends over 80 seeded runs (CI): 76.7 to 125.3 kHz and 317.3 to 476.3 kHz, extracted 76.3 to 125.3 kHz and 317.6 to 478.5 kHz.
    * - R2-3
      - Only f3db_low is judged on the extracted layout, though most rows call for extraction. Drawn wiring of 0.8 pF over the estimate would move the high pole by 4 % and the low pole by 1 %.
      - can miss f3db_high after layout
-     - Once the filter is drawn, the ac, step, thd, noise and toggle rows and the mismatch rows go into the drawn-cell configuration with unchanged limits. The layout is not drawn yet.
-     - Listed in ``signoff/pending``.
+     - The filter is drawn, and the ac, step, thd, noise and toggle rows and the mismatch rows are held on its extracted netlist with unchanged limits.
+     - ``signoff run signoff/thicap_layout.toml`` (extracted): every row met at the five corners and over mismatch.
 
 Review of the first servo
 -------------------------
@@ -112,24 +112,61 @@ The first servo (a weak-inversion sense pair into a MOS integrator returned to v
      - At power-up from zero the integrator capacitor started at vss, so the injector ran well above the sink and z sat 0.2 to 0.46 V above ``ref`` for 2.3 to 5.1 ms.
      - pole off for ms after power-up
      - Cs now returns to ``ref``, so s starts at ``ref`` with the supply, where the auxiliary pair is balanced.
-     - Own row servo_startup_low (CI): 277 to 498 us over the corners, against 500 us. The same case in the high range, own row servo_startup_high, misses (1270 us at ss_cold) and is listed in ``signoff/pending``.
+     - Own row servo_startup_low (CI): 161 to 342 us over the corners, against 500 us, and 220 to 423 us with ±100 mV of input DC. In the high range, own row servo_startup_high, z is still up to 11.9 mV off between 0.5 and 2 ms (ss_cold), which is listed in ``signoff/pending`` (SR-3).
    * - SV-2
      - A 5 ms overload at ±150 mV wound the integrator to a rail, and z stayed more than 10 mV from ``ref`` for up to 5.5 ms after release.
      - bandwidth undefined for ms
      - The detectors grow exponentially with the error, so s slews at up to the full tail current while z is far off, and two diode-connected PMOS clamp s at about ±0.4 V from ``ref``, just past full steering of the auxiliary pair. A ±150 mV overload needs only ±150 mV at s and leaves it unclamped.
-     - Own rows servo_overload_plus and servo_overload_minus (CI): 427 to 705 us, against 1000 us. A 1 V overload (scratch run) clamped s at +0.37 and -0.43 V and recovered in 0.67 ms at tt.
+     - Own rows servo_overload_plus and servo_overload_minus (CI): 224 to 460 us, against 1000 us. The high range misses (SR-3). A 1 V overload (scratch runs at tt, ss_cold and ff_hot) clamped s at +0.32 to +0.37 V and -0.35 to -0.44 V, and z recovered within 0.46 ms.
    * - SV-3
      - A 0.3 V supply step moved z by 132 to 186 mV, because the injector's drive followed vdd.
      - pole and THD off for ms after supply steps
      - The correction is now the imbalance of a pair whose second gate is ``ref``, and Cs and Cz return to ``ref``. What remains comes from the bench's 2 pF load, which returns to ground: ``out`` lags ``ref`` through R1 during the edge and z moves b times that. With the load removed the same step moves z by 4 mV (scratch run).
-     - Own rows servo_supply_step_low and servo_supply_step_high (CI): 15.4 to 30.3 mV in the low range against 20 mV, which misses at four corners and is listed in ``signoff/pending``, and 3.9 to 6.8 mV in the high range.
+     - Own rows servo_supply_step_low and servo_supply_step_high (CI): 15.3 to 30.0 mV in the low range against 20 mV, which misses at four corners and is listed in ``signoff/pending``, and 3.7 to 6.2 mV in the high range.
    * - SV-4
      - After a range toggle with 25 to 40 mV of input DC, z stepped 49 to 90 mV and took up to 1.5 ms to return, because the held correction did not scale with the tail current.
      - pole off by 10 % for a ms after each toggle
      - The auxiliary pair has the size of the main pair, and its tail is a copy of the main tail, switched by the same signal. A given input DC then needs the same g - ``ref`` in both ranges, and a toggle leaves z balanced.
-     - Own rows servo_toggle_dc_plus and servo_toggle_dc_minus (CI): at most 2.2 us at every corner and crossing, against 20 us.
+     - Own rows servo_toggle_dc_plus and servo_toggle_dc_minus (CI): at most 1.3 us at every corner, against 20 us.
    * - SV-5
      - The fixed 4 uA sink bounded the positive correction, and the low pole reached 136.2 kHz at ff_cold with 100 mV of input DC.
      - misses f3db_low
      - The auxiliary pair corrects in both directions up to full steering of its own tail, which covers the main pair's imbalance at ±100 mV in both ranges. The input DC range in the README is now ±100 mV.
-     - Own rows f3db_low_dc_minus and f3db_low_dc_plus at ±100 mV (CI): 87.2 to 131.0 kHz. The gm of the main pair compresses at 100 mV, which is what raises the pole by up to 6 %.
+     - Own rows f3db_low_dc_minus and f3db_low_dc_plus at ±100 mV (CI): 87.1 to 130.3 kHz. The gm of the main pair compresses at 100 mV, which is what raises the pole by up to 6 %.
+
+Review of the new servo
+-----------------------
+
+The auxiliary pair and the new servo were given, with the specification, the plan and the netlists, to a reviewer who had no part in them, with the task of finding cases that fail. Each case below was run by the reviewer on scratch copies of the schematic netlists, and its fix was then checked by the project's own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case (as run)
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - SR-1
+     - The first clamps (0.5 by 2 um) leak at 125 C. At ff_hot with 100 mV of input DC they drew 28 and 19 pA from s against about 100 pA in the detectors, and z sat 17.8 mV from ``ref`` (+13.4 to +21.4 mV over 20 seeds). A toggle with 100 mV of input DC then left z 26 mV off after 20 us.
+     - misses the servo's purpose at the ends of the input DC range
+     - Clamps of 0.5 by 13 um, and detector tails of twice the current.
+     - Own rows zoffset_low_dc_plus and zoffset_low_dc_minus (CI): at most 4.7 mV at every corner.
+   * - SR-2
+     - The servo leaves z 4.5 mV above ``ref`` at ff_hot, and 20 seeds there spread from -3.9 to +9.1 mV, so the 10 mV of zoffset_low_mismatch is thin at the hot corners, where that row does not run.
+     - thin margin
+     - Same changes as SR-1.
+     - Own row zoffset_low_mismatch_hot (CI): -6.8 to +7.8 mV over 20 seeds at ss_hot and ff_hot.
+   * - SR-3
+     - In the high range the servo is about nine times slower, because its loop gain is b. One millisecond after a ±150 mV overload, z was 26 to 37 mV from ``ref`` at every corner, and power-up in the high range with 40 mV of input DC took 2.2 to 2.8 ms.
+     - misses the servo targets in the high range
+     - Not fixed. Three ways to make the servo's speed follow the range were tried and undone, because each broke a row that is met now. They are recorded in ``doc/design_notes.rst``.
+     - Own rows servo_overload_high_plus, servo_overload_high_minus and servo_startup_high (CI): 23.5 to 37.4 mV and 7.8 to 11.9 mV against 10 mV. Listed in ``signoff/pending``.
+   * - SR-4
+     - Power-up in the low range with 100 mV of input DC took 545 us at ss_cold and 719 us at ss_hot, and never settled at ff_hot (SR-1).
+     - misses the start-up target at the ends of the input DC range
+     - Detector ratio raised to 1:120 with twice the tail current, so the servo crosses over at 0.7 to 1.4 kHz, and the clamps of SR-1.
+     - Own rows servo_startup_dc_plus and servo_startup_dc_minus (CI): 220 to 423 us.
+
+The reviewer also ran, and found no fault in: a 5 ms overload of ±0.5 V in the low range (565 to 885 us to recover, before the changes above), THD at ss_cold with ±100 mV of input DC (-48.0 to -55.2 dBc), and toggles with ±100 mV of input DC at four corners (within 7 mV after 20 us). Reasoned only, not run: leakage of the well of Mcu, which sits on s and is not in the schematic models, and the servo's stability in the high range.

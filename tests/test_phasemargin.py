@@ -11,6 +11,7 @@ import pytest
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "phasemargin.py"
 FREQ = np.logspace(3, 9, 601)
 
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("phasemargin", SCRIPT)
 phasemargin = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(phasemargin)

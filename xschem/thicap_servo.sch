@@ -116,7 +116,7 @@ N 900 240 980 240 {lab=vss}
 C {devices/lab_pin.sym} 980 240 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {Down tail, last of three} 820 310 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=Mu
-l=32u
+l=24u
 w=1u
 ng=1
 m=1
@@ -131,7 +131,7 @@ N -20 480 -60 480 {lab=z}
 C {devices/lab_pin.sym} -60 480 0 0 {name=l27 sig_type=std_logic lab=z}
 N 20 480 100 480 {lab=vss}
 C {devices/lab_pin.sym} 100 480 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Up detector, 1/160 of Mur, long for matching. In weak inversion} -60 550 0 0 0.25 0.25 {layer=4}
+T {Up detector, 1/120 of Mur, long for matching. In weak inversion} -60 550 0 0 0.25 0.25 {layer=4}
 T {its current rises exponentially with z - ref,} -60 575 0 0 0.25 0.25 {layer=4}
 T {so a large error slews s fast} -60 600 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 480 0 0 {name=Mur
@@ -152,7 +152,7 @@ N 460 480 540 480 {lab=vss}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {Holds tu near ref - Vgs and takes most of the tail} 380 550 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 480 0 0 {name=Mdr
-l=32u
+l=24u
 w=1u
 ng=1
 m=1
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 380 1200 0 0 {name=l67 sig_type=std_logic lab=ref}
 N 460 1200 540 1200 {lab=s}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l68 sig_type=std_logic lab=s}
 T {Clamp, well on s. Conducts once s is about} 380 1270 0 0 0.25 0.25 {layer=4}
-T {0.45 V above ref, just past full steering of} 380 1295 0 0 0.25 0.25 {layer=4}
+T {0.35 V above ref, just past full steering of} 380 1295 0 0 0.25 0.25 {layer=4}
 T {the auxiliary pair, so an overload cannot wind s up.} 380 1320 0 0 0.25 0.25 {layer=4}
 T {Narrow and long, so that its leakage at 125 C} 380 1345 0 0 0.25 0.25 {layer=4}
 T {stays well under the detector current} 380 1370 0 0 0.25 0.25 {layer=4}
@@ -339,4 +339,4 @@ N 0 1470 0 1490 {lab=ref}
 C {devices/lab_pin.sym} 0 1490 0 1 {name=l74 sig_type=std_logic lab=ref}
 T {4.5 pF to ref, so s starts at ref at power-up} -60 1510 0 0 0.25 0.25 {layer=4}
 T {and a supply step does not move it.} -60 1535 0 0 0.25 0.25 {layer=4}
-T {Servo crossover near 0.8 kHz in the low range} -60 1560 0 0 0.25 0.25 {layer=4}
+T {Servo crossover 0.7 to 1.4 kHz in the low range} -60 1560 0 0 0.25 0.25 {layer=4}

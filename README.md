@@ -1,8 +1,8 @@
 # thicap
 
-thicap is a two-range anti-alias filter for the front of a shunt current-sense channel on IHP SG13G2, built from sg13_hv devices only. It is a first-order RC low-pass: R1 (20 kOhm rppd) feeds the filter node `out`, which drives the PGA, and the only capacitor on that node is a 10 pF cap_cmim whose bottom plate is driven by an inverting buffer. The buffer follows node z, where a transconductor turns the filter node voltage into a current and a triode PMOS turns it back into a voltage. The capacitor then carries (1 + b) times the node voltage, so the node sees C(1 + b). The range pin sets b to about 6.2 (100 kHz pole) or about 0.5 (400 kHz pole) by switching the transconductor's tail current and a second triode finger. The pole is untrimmed.
+thicap is a two-range anti-alias filter for the front of a shunt current-sense channel on IHP SG13G2, built from sg13_hv devices only. It is a first-order RC low-pass: R1 (20 kOhm rppd) feeds the filter node `out`, which drives the PGA, and the only capacitor on that node is a 10 pF cap_cmim whose bottom plate is driven by an inverting buffer. The buffer follows node z, where a transconductor turns the filter node voltage into a current and a triode PMOS turns it back into a voltage. The capacitor then carries (1 + b) times the node voltage, so the node sees C(1 + b). The range pin sets b to about 6.4 (100 kHz pole) or about 0.7 (400 kHz pole) by switching the transconductor's tail current and a second triode finger. The pole is untrimmed.
 
-A slow offset servo holds z at `ref`. Without it, a DC level at the input (a steady shunt current) or the transconductor's offset would move z, and with it the triode's conductance and the pole.
+An offset servo holds z at `ref`. A steady shunt current puts up to 100 mV of DC on the input, and without the servo that DC, like the transconductor's offset, would move z and with it the triode's conductance and the pole. The servo integrates z - `ref` and steers an auxiliary pair inside the transconductor. That pair has the size and the range-switched tail of the main pair, so a given input DC needs the same correction in both ranges and a range change leaves z where it was.
 
 ```
             R1 20k rppd
@@ -10,48 +10,77 @@ A slow offset servo holds z at `ref`. Without it, a DC level at the input (a ste
                        │ p                   │
                        ├──►┌──────┐ z       ═══ C 10 pF cap_cmim
             ref ──────────►│  gm  ├──┬──►[-1]── w
-                       n   └──────┘  │  buf
-                                     ├── triode PMOS (gate vc) ── ref
-                                     ├── Cz to vss
-                                     └──◄ servo (senses z - ref, about 0.4 kHz)
+                       n   │ +aux │  │  buf
+                    s ────►└──────┘  ├── triode PMOS (gate vc) ── ref
+                    │                ├── Cz to ref
+                    └────◄ servo ◄───┘  (senses z - ref, about 1 kHz)
 ```
 
 ## Results
 
-All figures are from `signoff run signoff/thicap.toml` on the schematic netlists of this tree (xschem leaf cells, hand-written top level with estimated wire loads), at the five corners of the specification: tt (27 C, 3.3 V), ss at 3.0 V and ff at 3.6 V, each at -40 C and 125 C, with the passives at their slow and fast corners. Nothing here is extracted yet, and the model rows are not built.
+Figures are from `signoff run signoff/thicap.toml` (schematic netlists with estimated wire loads) and `signoff run signoff/thicap_layout.toml` (netlist extracted from the drawn filter) on this tree, at the five corners of the specification: tt (27 C, 3.3 V), ss at 3.0 V and ff at 3.6 V, each at -40 C and 125 C, with the passives at their slow and fast corners. Mismatch rows take 20 fixed seeds at each corner named. The model rows are not built.
 
-| Row | Limit | tt | Worst corner | Source |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, worst |
 |---|---|---|---|---|
-| -3 dB frequency, low range | 70 to 135 kHz | 97.7 kHz | 79.8 kHz (ss_cold), 124.5 kHz (ff_hot) | schematic |
-| -3 dB frequency, high range | 300 to 520 kHz | 390.9 kHz | 323.7 kHz (ss_cold), 477.6 kHz (ff_hot) | schematic |
-| Same, 20-seed mismatch, low range | 70 to 135 kHz | 96.7 to 101.3 kHz | 78.8 kHz (ss_cold), 128.5 kHz (ff_hot) | schematic |
-| Same, 20-seed mismatch, high range | 300 to 520 kHz | 387.4 to 395.9 kHz | 320.5 kHz (ss_cold), 482.2 kHz (ff_hot) | schematic |
-| Pole from a transient, low range | 90 to 110 kHz at tt, 70 to 135 kHz | 96.4 kHz | 78.4 kHz (ss_cold) | schematic |
-| Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 389.1 kHz | 321.4 kHz (ss_cold) | schematic |
-| Passband peaking, low / high range | 1 dB or less | 0.001 / 0 dB | 0.002 dB | schematic |
-| Step overshoot, low / high range | 10 % or less | 0.06 / 0 % | 0.11 % (ss_hot) | schematic |
-| THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -57.2 dBc | -55.8 dBc (ff_cold) | schematic |
-| Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 27.2 uVrms | 34.8 uVrms (ss_hot) | schematic |
-| Settling to 1 mV after a range change | 20 us or less | 0.61 us | 0.99 us (ff_hot) | schematic |
-| Supply current, high / low range | 0.6 mA or less at tt | 0.213 / 0.221 mA | | schematic |
-| Phase margin, multiplier loop, low range | 45 deg or more | 83.7 deg | 77.7 deg (ff_cold) | schematic |
-| Phase margin, multiplier loop, high range | 45 deg or more | 180 deg (loop gain below 1) | 180 deg | schematic |
-| Phase margin, offset servo loop | 45 deg or more | 89.3 deg | 89.2 deg (ss_hot) | schematic |
-| Model pole against transistors | within 5 % | not built | | model |
+| -3 dB frequency, low range | 70 to 135 kHz | 96.0 kHz | 78.2 (ss_cold), 123.2 kHz (ff_hot) | 78.0, 122.5 kHz |
+| -3 dB frequency, high range | 300 to 520 kHz | 387.0 kHz | 320.5 (ss_cold), 474.1 kHz (ff_hot) | 320.1, 473.0 kHz |
+| Same, 20 seeds, low range | 70 to 135 kHz | 94.3 to 98.2 kHz | 76.7 to 125.3 kHz (outer corners) | 76.3 to 125.3 kHz |
+| Same, 20 seeds, high range | 300 to 520 kHz | 383.6 to 389.4 kHz | 317.3 to 476.3 kHz (outer corners) | 317.6 to 478.5 kHz |
+| Pole from a transient, low range | 90 to 110 kHz at tt, 70 to 135 kHz | 91.6 kHz | 74.1 kHz (ss_cold) | not a row |
+| Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 387.0 kHz | 319.7 kHz (ss_cold) | not a row |
+| Passband peaking, low / high range | 1 dB or less | 0.035 / 0 dB | 0.050 dB (ff_cold) | 0.050 dB |
+| Step overshoot, low / high range | 10 % or less | 2.6 / 0 % | 4.3 % (ff_cold) | 4.5 % |
+| THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -48.3 dBc | -44.2 dBc (ff_cold) | -43.5 dBc |
+| Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 31.2 uVrms | 40.0 uVrms (ss_hot) | 39.7 uVrms |
+| Settling to 1 mV after a range change | 20 us or less | 1.46 us | 1.88 us (ss_hot) | 1.90 us |
+| Supply current, low / high range | 0.6 mA or less at tt | 0.230 / 0.215 mA | | |
+| Phase margin, multiplier loop, low range | 45 deg or more | 84.1 deg | 78.3 deg (ff_cold) | |
+| Phase margin, multiplier loop, high range | 45 deg or more | 180 deg (loop gain below 1) | 180 deg | |
+| Model pole against transistors | within 5 % | not built | | |
 
-The project adds rows of its own: the low-range pole with the input 19 mV below and 25 mV above `ref` (80.2 to 124.9 kHz over the corners, within 0.5 % of the pole at `ref`), mismatch at the four outer corners, where the pole sits at the ends of its window (the worst-corner column above comes from these rows), and the DC at z (-1.8 to -0.8 mV over the corners, -3.4 to 0.9 mV over 20 seeds at tt).
+The project adds rows of its own for the servo, each started from a real state:
 
-![Response over the five corners](doc/response.png)
+| Own row | Limit | Schematic, worst | Status |
+|---|---|---|---|
+| Low pole with the input 100 mV below and above `ref` | 70 to 135 kHz | 87.1 to 130.3 kHz | met |
+| z - `ref` at the operating point, 0 and ±100 mV of input DC | ±10 mV | 4.7 mV (ff_hot) | met |
+| Same, 20 seeds at tt, and at ss_hot and ff_hot | ±10 mV | -7.2 to 4.7 mV, -6.8 to 7.8 mV | met |
+| Power-up from zero, low range, until z stays within 10 mV | 500 us | 342 us (ss_hot) | met |
+| Same with 100 mV of input DC, either sign | 500 us | 423 us (ss_hot) | met |
+| Same, high range, largest z - `ref` from 0.5 to 2 ms | 10 mV | 11.9 mV (ss_cold) | missed, pending |
+| Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV | 1000 us | 460 us (ss_hot) | met |
+| Same, high range, largest z - `ref` from 1 to 2 ms after release | 10 mV | 37.4 mV (ss_hot) | missed, pending |
+| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 30.0 mV (ff_cold) / 6.2 mV | low range missed, pending |
+| Range toggle with ±40 mV of input DC, until z stays within 10 mV | 20 us | 1.3 us (ff_hot) | met |
+| Phase margin of the servo loop, low range | 45 deg | 84.9 deg (ff_hot) | met |
 
-The plot is written by `make plots` (ac testbench at each corner, schematic). Above about 1 MHz the response levels off between -15 and -18 dB until about 20 MHz, and falls again above. Above the z pole the multiplier fades, and the buffer's output resistance of about 3 kOhm, in series with C, then forms a divider with R1. The ac testbench prints the highest point of this shelf (stopband_low_db from 1 MHz, stopband_high_db from 4 MHz, -15.3 and -15.6 dB at worst in the same run). The specification sets no stopband row, so the shelf gates nothing, but the sampling rate behind the filter must keep its aliases where this attenuation is enough. A larger buffer current lowers the shelf only slowly (3 dB for twice the current).
+Three servo rows miss. In the high range the servo's loop gain is b, about 0.7, so it is about nine times slower than in the low range. The supply-step row is set by the bench's 2 pF load to ground: `out` must be charged through R1 while `ref` moves, and z follows that lag with gain b, about 19 mV at tt before anything else. `doc/design_notes.rst` records the attempts on each, and `signoff/pending` lists them with their figures.
 
-The supply current at the fastest corner (ff_cold, 3.6 V) is 0.399 mA, from the toggle testbench of the same run. At 3.6 V the range inverters and switches see more than the 3.3 V gate-source maximum of the process specification. The supply range is the specification's, so this is stated here and no circuit change is made.
+![Response over the five corners, extracted](doc/response.png)
+
+The plot is written by `make plots` (ac testbench at each corner, extracted layout). Above about 1 MHz the response levels off between -15 and -18 dB until about 20 MHz, and falls again above. Above the z pole the multiplier fades, and the buffer's output resistance of about 3 kOhm, in series with C, then forms a divider with R1. The ac testbench prints the highest point of this shelf (stopband_low_db from 1 MHz, stopband_high_db from 4 MHz). The specification sets no stopband row, so the shelf gates nothing, but the sampling rate behind the filter must keep its aliases where this attenuation is enough.
+
+The supply current at the fastest corner (ff_cold, 3.6 V) is 0.408 mA. At 3.6 V the range inverters and switches see more than the 3.3 V gate-source maximum of the SG13G2 Process Specification (Sections 2.4 and 2.5), which `make soa` confirms with the kit's safe-operating-area check on. The supply range is the specification's, so this is stated here and no circuit change is made.
+
+## Layout
+
+![Layout](doc/layout.png)
+
+The whole filter is drawn by one Magic Tcl entry script, `layout/thicap.tcl`, which sources one file per block group and writes `build/thicap.gds` (`make gds`). It passes the kit's KLayout DRC and LVS under `signoff`, and its area is 31,774 um2 (thicap.area_um2). The transistors of the transconductor, the servo and R1 lie under the plates of C and of Cz, Cvc and Cs, which use only Metal5 and TopMetal1. The servo's picoamp node s lies under the `ref` plate of the small capacitors. The blocks reach each other over one Metal3 track per net in a channel between the two rows.
+
+- The main pair and the auxiliary pair are each common-centroid (ABBA) with dummies, in n-wells on their own tails, and the NMOS mirror is common-centroid with dummies in a substrate ring.
+- The triode fingers and the replica stand side by side in the same orientation, each in its own n-well: the first finger's on z, the second finger's and the replica's on `ref`.
+- C is two plates of 81.6 by 40.8 um in parallel, because one MIM may not exceed 5625 um2, with its top plate on `out`.
+- R1 is an rppd serpentine of four segments with a dummy at each end.
+- Every group has its guard ring, and every N+ area outside a well lies within 20 um of a substrate tie.
+
+The area is twice the plan's budget of 15,000 um2, though still below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel and the row of small blocks above it take most of the excess.
 
 ## Ports
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| in | input | ref + signal | Filter input. DC levels from -19 mV to +25 mV about `ref` leave the pole in its window. |
+| in | input | ref + signal | Filter input. DC from -100 mV to +100 mV about `ref` (a steady shunt current) leaves the low pole within its window. |
 | out | output | follows `in` | Filter node, drives the PGA input (2 pF). |
 | ref | input | vdd/2 | Mid-supply reference, 100 Ohm or less. Carries the replica current (2 uA) and the triode's signal current. |
 | ibias | input | 10 uA | Reference current, sunk by the IP. |
@@ -62,27 +91,27 @@ The supply current at the fastest corner (ff_cold, 3.6 V) is 0.399 mA, from the 
 
 | Cell | Contents |
 |---|---|
-| thicap_gm | PMOS pair with wells on their common source, NMOS mirror, tail sources with the range switch |
+| thicap_gm | Main PMOS pair and the equal auxiliary pair, wells on their tails, one NMOS mirror for both, tails with the range switch |
 | thicap_rtri | Triode PMOS from z to `ref` (well on z), and a short second finger switched break-before-make between vc and `ref` |
 | thicap_buf | Common-source NMOS with a diode-connected PMOS load, gain -1 |
 | thicap_bias | ibias diode and mirrors, the bp line, the diode-connected replica in its own ref-tied well, the capacitor on vc, and the two inverters that make hi and hi_b |
-| thicap_servo | Weak-inversion sense pair and 7.5 pF integrator, and a degenerated injector that steers up to about 4 uA into z |
+| thicap_servo | Two weak-inversion detector pairs of ratio 1:120 into the 4.5 pF integrator Cs (to `ref`), and two long diode clamps on its output s |
 
-The leaf cells are xschem schematics in `xschem/`; the top level `netlist/thicap.spice` is hand-written SPICE with R1, C, Cz and the estimated wire loads.
+The leaf cells are xschem schematics in `xschem/`. The top level `netlist/thicap.spice` is hand-written SPICE with R1, C, Cz and the estimated wire loads, which the drawn configuration leaves out.
 
 ## Use
 
 ```
-make          # netlist the leaf cells into build/ and print every figure at tt
+make          # netlist the leaf cells, draw the GDS and print every figure at tt
 make test     # the project's own tests, then signoff run on each configuration
 ```
 
-`make crossing` (fast transistors at 125 C with 3.0 V), `make dcsweep` (leaf-cell DC sweep at ss_cold) and `make plots` are runs made by hand, and their results are quoted above and in `doc/design_review.rst`. `make corners` and `make mismatch` print every bench at the outer corners, without and with mismatch, while designing.
+`make crossing` (passives against typical transistors, and fast and hot at 3.0 V), `make soa` (3.6 V with the kit's safe-operating-area check), `make dcsweep` (leaf-cell DC sweep at ss_cold) and `make plots` are runs made by hand. Their results are in `doc/design_notes.rst` and `doc/design_review.rst`. `make corners` and `make mismatch` print every bench at the outer corners, without and with mismatch, while designing.
 
-The project needs these tools: ngspice 45 with OSDI, xschem, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. This tree ends SIGNOFF OPEN, because the model and the drawn layout are still on `signoff/pending`.
+The project needs these tools: ngspice 45 with OSDI, xschem, Magic, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. On this tree the drawn configuration ends SIGNOFF PASS, and the schematic configuration ends SIGNOFF OPEN, because the model and the servo rows above stand on `signoff/pending`.
 
 ## Documents
 
 - `doc/design_review.rst`: review findings and the test or run that covers each.
-- `doc/design_notes.rst`: failures met while designing, with cause and fix.
+- `doc/design_notes.rst`: failures met while designing, with cause and fix, and the crossing and safe-operating-area runs.
 - `signoff/pending`: every row and part that is not met or not built yet.
