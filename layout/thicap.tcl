@@ -76,10 +76,42 @@ proc top::width_of {net} {
     return [expr {$net in {vdd vss} ? $supply_width : $signal_width}]
 }
 
+# First x from start, in 0.5 um steps, at which no pin {net px} of a block
+# meets the test, a command that is given the net and the pin's x.
+proc top::slide {cell start pins test} {
+    set x $start
+    for {set tries 0} {$tries < 400} {incr tries} {
+        set clear 1
+        foreach {net px} $pins {
+            if {[{*}$test $net [expr {$x + $px}]]} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $x
+        }
+        set x [expr {$x + 0.5}]
+    }
+    error "$cell: no place clear of the pins already placed"
+}
+
+# True when a capacitor pin of net at x comes closer than room, beyond both
+# half widths, to a riser of the row below
+proc top::near {stubs room net x} {
+    foreach stub $stubs {
+        lassign $stub other ox
+        if {abs($x - $ox) < ([width_of $net] + [width_of $other]) / 2.0 + $room} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # True when an upper-row pin of net at x, running down to its track, would
 # come closer than the Metal2 spacing to a lower-row pin on its way up to its
 # own track. Pins of one net count too, since a near miss is a notch.
-proc top::crosses {net x lower_stubs track} {
+proc top::crosses {lower_stubs track net x} {
     set half [expr {[width_of $net] / 2.0}]
     set down [dict get $track $net]
     foreach stub $lower_stubs {
@@ -160,29 +192,7 @@ proc top::draw {} {
     set x 0.0
     foreach cell $plates {
         set height [dict get $info $cell height]
-        for {set tries 0} {$tries < 400} {incr tries} {
-            set clear 1
-            foreach {net px} [dict get $info $cell pins] {
-                foreach stub $stubs {
-                    lassign $stub other ox
-                    set room [expr {([width_of $net] + [width_of $other]) / 2.0 + $plate_clear}]
-                    if {abs($x + $px - $ox) < $room} {
-                        set clear 0
-                        break
-                    }
-                }
-                if {!$clear} {
-                    break
-                }
-            }
-            if {$clear} {
-                break
-            }
-            set x [expr {$x + 0.5}]
-        }
-        if {!$clear} {
-            error "$cell: no place clear of the risers below it"
-        }
+        set x [slide $cell $x [dict get $info $cell pins] [list near $stubs $plate_clear]]
         box values [snap $x]um 0um [snap $x]um 0um
         getcell $cell
         foreach {net px} [dict get $info $cell pins] {
@@ -197,24 +207,7 @@ proc top::draw {} {
     set lower_stubs $stubs
     set x 0.0
     foreach cell $upper {
-        set height [dict get $info $cell height]
-        for {set tries 0} {$tries < 400} {incr tries} {
-            set clear 1
-            foreach {net px} [dict get $info $cell pins] {
-                if {![crosses $net [expr {$x + $px}] $lower_stubs $track]} {
-                    continue
-                }
-                set clear 0
-                break
-            }
-            if {$clear} {
-                break
-            }
-            set x [expr {$x + 0.5}]
-        }
-        if {!$clear} {
-            error "$cell: no place clear of the lower pins"
-        }
+        set x [slide $cell $x [dict get $info $cell pins] [list crosses $lower_stubs $track]]
         box values [snap $x]um [snap $upper_edge]um [snap $x]um [snap $upper_edge]um
         getcell $cell v
         foreach {net px} [dict get $info $cell pins] {
