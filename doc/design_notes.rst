@@ -51,14 +51,14 @@ The DC sweep at ss_cold holds two copies of the multiplier cells, one to find th
 Offset servo redesign
 ---------------------
 
-The servo now works through an auxiliary PMOS pair in ``thicap_gm`` (Mx with its gate on the servo output, My with its gate on ``ref``). It has the size of the main pair and its own copy of the main tail, switched by the same ``hi``. Both pairs drain into the one NMOS mirror, which is twice as wide. ``thicap_servo`` integrates z - ``ref`` on Cs, which returns to ``ref``. Its detectors are two weak-inversion pairs of ratio about 1:120. While z is near ``ref`` they act as a slow linear OTA (crossover 0.7 to 1.4 kHz in the low range), and while z is far off the small device's current grows exponentially, up to the whole 8 nA tail, so s slews quickly. Two long diode-connected PMOS clamp s at about ±0.4 V from ``ref``.
+The servo now works through an auxiliary PMOS pair in ``thicap_gm`` (Mx with its gate on the servo output, My with its gate on ``ref``). It has the size of the main pair and its own copy of the main tail, switched by the same ``hi``. Both pairs drain into the one NMOS mirror, which is twice as wide. ``thicap_servo`` integrates z - ``ref`` on Cs, which returns to ``ref``. Its detectors are two weak-inversion pairs of ratio about 1:120. While z is near ``ref`` they act as a slow linear OTA (crossover 0.7 to 1.4 kHz in the low range), and while z is far off the small device's current grows exponentially, up to the whole tail of 9 to 11 nA (operating points at tt, ss_cold and ff_hot), so s slews quickly. Two long diode-connected PMOS clamp s at about ±0.4 V from ``ref``.
 
 The failures below were met while it was designed. Scratch runs are hand-written decks or ``signoff sim`` runs outside the project, at the corners named.
 
 Detector ratio against THD and the step pole
 --------------------------------------------
 
-The detector ratio sets the servo's small-signal speed. With a ratio of 1:40 the servo crossed over at 1.7 kHz. Overload recovery was fast (326 and 344 us at tt), but the step pole read 92.4 kHz against 97.1 kHz from .ac, the low-range overshoot was 2.7 % and THD was -49.5 dBc at tt, because the detectors' exponential law reaches the 10 kHz signal at z. A ratio of 1:120 gave 0.52 kHz, a step pole of 95.7 kHz and -52.5 dBc, but recovery from the overload took longer than 1 ms at ss_cold. A ratio of 1:80 recovered in at most 705 us, but power-up with 100 mV of input DC then took 544 to 565 us at the hot corners. With twice the tail current (8 nA), longer clamps and a ratio of 1:120 the servo crosses over at 0.7 to 1.4 kHz, power-up with input DC takes at most 423 us and overload recovery at most 460 us (CI). The price is THD, -44.2 dBc at ff_cold, and the step pole at tt, 91.6 kHz against 97.3 kHz from .ac, within the 90 kHz limit of function_low_tt by 1.8 %. With the servo held at its operating point, THD at tt was -56.5 dBc (scratch run), so the detectors cost several dB of THD.
+The detector ratio sets the servo's small-signal speed. The figures below for the earlier ratios come from scratch decks and ``signoff sim`` runs at tt and ss_cold on the trees of the time. With a ratio of 1:40 the servo crossed over at 1.7 kHz. Overload recovery was fast (326 and 344 us at tt), but the step pole read 92.4 kHz against 97.1 kHz from .ac, the low-range overshoot was 2.7 % and THD was -49.5 dBc at tt, because the detectors' exponential law reaches the 10 kHz signal at z. A ratio of 1:120 gave 0.52 kHz, a step pole of 95.7 kHz and -52.5 dBc, but recovery from the overload took longer than 1 ms at ss_cold. A ratio of 1:80 recovered in at most 705 us, but power-up with 100 mV of input DC then took 544 to 565 us at the hot corners. With twice the tail current (9 to 11 nA), longer clamps and a ratio of 1:120 the servo crosses over at 0.7 to 1.4 kHz, power-up with input DC takes at most 423 us and overload recovery at most 460 us (CI). The price is THD, -44.2 dBc at ff_cold, and the step pole at tt, 91.6 kHz against 96.0 kHz from .ac, within the 90 kHz limit of function_low_tt by 1.8 %. With the servo held at its operating point, THD at tt was -56.5 dBc (scratch run), so the detectors cost several dB of THD.
 
 Offset left by small detector devices
 -------------------------------------
@@ -68,7 +68,7 @@ The first detectors and mirrors were 0.5 by 2 um and 1 by 4 um. Their mismatch i
 Clamp leakage at 125 C
 ----------------------
 
-The first clamps were 0.5 by 2 um. At ff_hot with 100 mV of input DC, s sits about 94 mV from ``ref``, and the clamps then leaked 28 and 19 pA out of s against detector currents near 100 pA, which left z 17.8 mV from ``ref`` (found in review, scratch runs). Clamps of 0.5 by 13 um and detector tails of twice the current bring this to 4.7 mV (CI, own row zoffset_low_dc_plus). A 0.3 um wide clamp failed the kit's minimum active area (Act.d) in the drawn servo.
+The first clamps were 0.5 by 2 um. At ff_hot with 100 mV of input DC, s sits about 94 mV from ``ref``, and the clamps then leaked 28 and 19 pA out of s against detector currents near 100 pA (reviewer's operating point at ff_hot), which left z 17.8 mV from ``ref`` (found in review, scratch runs). Clamps of 0.5 by 13 um and detector tails of twice the current bring this to 4.7 mV (CI, own row zoffset_low_dc_plus). A 0.3 um wide clamp failed the kit's minimum active area (Act.d) in the drawn servo.
 
 Supply step with a grounded load
 --------------------------------

@@ -2,10 +2,10 @@
 # Total width w and length l in um, nf fingers, as in thicap_servo
 
 namespace eval servo {
-    variable tail        {w 1.2 l 20 nf 1}  ;# Mtu1..3, Mtd1..3, near 8 nA per stack of three
+    variable tail        {w 1.2 l 20 nf 1}  ;# Mtu1..3, Mtd1..3, 9 to 11 nA per stack of three
     variable detector    {w 1 l 24 nf 1}    ;# Mu, Mdr, 1/120 of Mur and long for matching
     variable reference   {w 20 l 4 nf 2}    ;# Mur, Mdz, hold the tail node near ref - Vgs
-    variable up_mirror   {w 1 l 8 nf 1}     ;# Mpu1/2, Mpd1/2, long for matching at 50 pA
+    variable up_mirror   {w 1 l 8 nf 1}     ;# Mpu1/2, Mpd1/2, long for matching at 70 to 125 pA
     variable down_mirror {w 1 l 8 nf 1}     ;# Mnd1/2, second stage of the down mirror
     variable clamp       {w 0.5 l 13 nf 1}   ;# Mcu, Mcd, conduct once s is about 0.4 V off ref, little leakage at 125 C
 

@@ -21,7 +21,7 @@ XR1d r1c out vss rppd w=1u l=19.38u b=0 m=1
 * exceed 5625 um2
 XC1 out w cap_cmim w=81.6u l=40.8u m=1
 XC2 out w cap_cmim w=81.6u l=40.8u m=1
-* z pole near 1.3 MHz at tt for the low-range margin. It returns to ref,
+* z pole near 1.1 MHz at tt (stability bench) for the low-range margin. It returns to ref,
 * so that z follows ref through a supply step.
 XCz z ref cap_cmim w=25u l=25u m=1
 

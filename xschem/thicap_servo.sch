@@ -29,7 +29,7 @@ N -20 0 -60 0 {lab=ibias}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 N 20 0 100 0 {lab=vss}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Up tail near 8 nA: three long devices in series} -60 70 0 0 0.25 0.25 {layer=4}
+T {Up tail, 9 to 11 nA: three long devices in series} -60 70 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 0 {name=Mtu2
 l=20u
 w=1.2u
@@ -202,7 +202,7 @@ N 420 720 380 720 {lab=du}
 C {devices/lab_pin.sym} 380 720 0 0 {name=l43 sig_type=std_logic lab=du}
 N 460 720 540 720 {lab=vdd}
 C {devices/lab_pin.sym} 540 720 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {Up mirror, long for matching at 50 pA} 380 790 0 0 0.25 0.25 {layer=4}
+T {Up mirror, long for matching at 70 to 125 pA} 380 790 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 720 0 0 {name=Mpu2
 l=8u
 w=1u
