@@ -12,7 +12,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUT := $(wildcard layout/*.tcl) layout/extblock.py
 
-.PHONY: all netlist gds typical test unit signoff corners mismatch crossing soa dcsweep plots clean
+.PHONY: all netlist gds typical test unit signoff corners mismatch crossing soa dcsweep plots records clean
 
 all: netlist gds typical
 
@@ -80,12 +80,31 @@ soa: netlist
 	$(SIGNOFF) sim benches/soa.toml toggle startup --samples 0 -j $(JOBS) --out build/soa
 	grep -h 'has exceeded' build/soa/spec/*/*/run.log | sed -E 's/.*PSP103VA: (V[a-z]+)=.*/\1/' | sort | uniq -c
 
-# Datasheet plots: the response from the ac testbench at each corner on the
-# extracted layout, and the layout itself
+# Datasheet plots: the response from the ac testbench at each corner and the
+# pole against temperature, both on the extracted layout, and the layout
+# itself. Matplotlib is needed and is not in CI's venv.
 plots: netlist gds
 	$(SIGNOFF) sim signoff/thicap_layout.toml ac --samples 0 -j $(JOBS) --out build/plots
 	$(PYTHON) doc/plot_response.py build/plots/spec/ac doc/response.png
+	$(SIGNOFF) sim signoff/thicap_layout.toml ac --corner tt,ss_cold,ff_cold --samples 0 \
+	  --at temp=-40,0,27,85,125 -j $(JOBS) --out build/pole_sweep
+	$(PYTHON) doc/plot_pole.py build/pole_sweep doc/pole.png
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/thicap.gds doc/layout.png
+
+# MODEL RECORDS
+# THD against amplitude in both ranges at every corner and a long spectrum at
+# tt, from the model with each corner's parameters, then the transistors' THD
+# at three points of the sweep at tt and ss_cold. Matplotlib draws the plots.
+CHECK_VPP := 20m,64.43263m,111.4274m
+
+records: netlist
+	$(SIGNOFF) sim signoff/thicap.toml model --samples 0 -j $(JOBS) --out build/records_model
+	$(PYTHON) model/records.py records build/records_model
+	$(SIGNOFF) sim signoff/thicap.toml thd --corner tt,ss_cold --samples 0 -j $(JOBS) \
+	  --at amp_vpp=$(CHECK_VPP) --out build/records_thd
+	$(PYTHON) model/records.py check build/records_model build/records_thd
+	$(PYTHON) doc/plot_thd.py build/records/thd_sweep.csv doc/thd.png build/records/check.csv
+	$(PYTHON) doc/plot_spectrum.py build/records/spectrum.csv doc/spectrum.png
 
 clean:
 	rm -rf build

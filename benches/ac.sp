@@ -88,6 +88,20 @@ meas ac sbh max gh from=4meg to=100meg > /dev/null
 let stopband_low_db = sbl
 let stopband_high_db = sbh
 print stopband_low_db stopband_high_db
+meas ac g1l find gl at=1meg > /dev/null
+meas ac g10l find gl at=10meg > /dev/null
+meas ac g1h find gh at=1meg > /dev/null
+meas ac g10h find gh at=10meg > /dev/null
+let stop_low_1meg_db = g1l
+let stop_low_10meg_db = g10l
+* The sweep ends at 100 MHz, where a measure finds nothing, so the last
+* point is read directly.
+let last = length(gl) - 1
+let stop_low_100meg_db = gl[last]
+let stop_high_1meg_db = g1h
+let stop_high_10meg_db = g10h
+let stop_high_100meg_db = gh[last]
+print stop_low_1meg_db stop_low_10meg_db stop_low_100meg_db stop_high_1meg_db stop_high_10meg_db stop_high_100meg_db
 
 * RESPONSE FOR THE DATASHEET PLOT
 let freq = real(frequency)

@@ -9,7 +9,10 @@ Vref refsrc 0 'vdd/2'
 Rref refsrc ref 100
 
 * LOW RANGE
-Vin src 0 dc 'vdd/2' sin('vdd/2' 10m 10k)
+* The input amplitude can be set with --at amp_vpp=VALUE, because the
+* .param that signoff appends after the deck wins.
+.param amp_vpp=20m
+Vin src 0 dc 'vdd/2' sin('vdd/2' 'amp_vpp/2' 10k)
 Rs src in 1k
 Ib vdd ib 10u
 Vr rg 0 0

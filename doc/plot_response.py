@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes doc/response.png from the ac testbench's response.txt at each corner."""
-
 import sys
 from pathlib import Path
 
@@ -10,26 +8,55 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+COLUMNS = ["freq", "gl", "gh"]
+USAGE = """usage: plot_response.py RUNS PNG
+RUNS is the spec/ac folder of
+  signoff sim signoff/thicap_layout.toml ac --samples 0 -j 3 --out RUN"""
+
+
+class InputError(Exception):
+    pass
+
+
+def read_response(path):
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    missing = [column for column in COLUMNS if column not in header]
+    if missing:
+        raise InputError(f"{path}: no column {', '.join(missing)} in the header {header}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise InputError(f"{path}: {error}")
+    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.isfinite(data).all():
+        raise InputError(f"{path}: expected {len(header)} finite columns on every line")
+    response = {column: data[:, header.index(column)] for column in COLUMNS}
+    if response["freq"][0] > 1.001e3 or response["freq"][-1] < 0.999e8:
+        raise InputError(f"{path}: the sweep does not cover 1 kHz to 100 MHz")
+    return response
 
 
 def main(argv):
-    runs = Path(argv[1]) if len(argv) > 1 else Path("build/plots/spec/ac")
-    output = Path(argv[2]) if len(argv) > 2 else Path("doc/response.png")
+    if len(argv) != 3:
+        print(USAGE, file=sys.stderr)
+        return 1
+    runs = Path(argv[1])
+    output = Path(argv[2])
+
+    try:
+        responses = {corner: read_response(runs / corner / "response.txt") for corner in CORNERS}
+    except InputError as error:
+        print(f"plot_response: {error}", file=sys.stderr)
+        return 1
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner in CORNERS:
-        path = runs / corner / "response.txt"
-        if not path.is_file():
-            print(f"plot_response: {path} is missing", file=sys.stderr)
-            return 1
-        lines = path.read_text().split("\n")
-        header = lines[0].split()
-        data = np.loadtxt(lines[1:], ndmin=2)
-        freq = data[:, header.index("freq")]
+    for corner, response in responses.items():
         style = "-" if corner == "tt" else "--"
         for column, colour in (("gl", "tab:blue"), ("gh", "tab:red")):
             label = f"{'low' if column == 'gl' else 'high'} range, {corner}" if corner in ("tt", "ss_cold", "ff_hot") else None
-            axis.semilogx(freq, data[:, header.index(column)], style, color=colour,
+            axis.semilogx(response["freq"], response[column], style, color=colour,
                           alpha=1.0 if corner == "tt" else 0.5, linewidth=1, label=label)
 
     axis.axhline(-3, color="grey", linewidth=0.5)

@@ -265,15 +265,18 @@ proc thicap_r1 {} {
     }
 
     # Metal1 over the whole ring, reaching 0.03 um past the diffusion so that
-    # the cell outline also covers the p+ implant.
-    foreach {x0 y0 x1 y1} [list \
-        $ring_left $ring_bottom $ring_right $ring_bottom \
-        $ring_left $ring_top $ring_right $ring_top \
-        $ring_left $ring_bottom $ring_left $ring_top \
-        $ring_right $ring_bottom $ring_right $ring_top] {
-        passives::rect m1 [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] \
-            [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]
-    }
+    # the cell outline also covers the p+ implant. It reaches inwards over the
+    # generator's own 0.16 um ring metal, 0.36 um inside the reported ring
+    # line, because a 0.2 um slot between the two breaks M1.e.
+    set inner 0.54
+    passives::rect m1 [expr {$ring_left - 0.18}] [expr {$ring_bottom - 0.18}] \
+        [expr {$ring_right + 0.18}] [expr {$ring_bottom + $inner}]
+    passives::rect m1 [expr {$ring_left - 0.18}] [expr {$ring_top - $inner}] \
+        [expr {$ring_right + 0.18}] [expr {$ring_top + 0.18}]
+    passives::rect m1 [expr {$ring_left - 0.18}] [expr {$ring_bottom - 0.18}] \
+        [expr {$ring_left + $inner}] [expr {$ring_top + 0.18}]
+    passives::rect m1 [expr {$ring_right - $inner}] [expr {$ring_bottom - 0.18}] \
+        [expr {$ring_right + 0.18}] [expr {$ring_top + 0.18}]
 
     # VSS
     set tap_bottom [expr {$ring_top - 0.08}]

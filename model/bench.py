@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+MODEL = Path(__file__).resolve().parent
+SOURCES = [MODEL / "thicap.sv", MODEL / "thicap_run.sv"]
+SPICE_MINUTES = 10
+MODEL_MINUTES = 10
+
+# Icarus and Verilator run the same equations in double precision, so they
+# must agree far inside these.
+AGREEMENT = {
+    "pole_low_hz": ("relative", 1e-4),
+    "pole_high_hz": ("relative", 1e-4),
+    "pole_low_dcp100_hz": ("relative", 1e-4),
+    "pole_low_dcm100_hz": ("relative", 1e-4),
+    "thd_low_dbc": ("absolute", 0.01),
+    "hd2_low_dbc": ("absolute", 0.01),
+    "largest_low_vpp": ("relative", 1e-3),
+}
+
+LEAF = ["a1", "a2", "a3", "w0", "ro", "fz", "cx", "gz", "cs", "gw_low", "gw_high"]
+PARAMETER_OF_LEAF = {"a1": "a1", "a2": "a2", "a3": "a3", "w0": "w0", "ro": "r_o", "fz": "f_z", "cx": "c_x",
+                     "gz": "g_z", "cs": "c_s"}
+GATE_STEP = 20e-3         # auxiliary gate swing of the leaf deck, -10 mV to +10 mV
+SERVO_GRID = [round(-0.25 + 0.01 * k, 10) for k in range(51)]
+SOURCE_OHM = 1e3          # bench source resistance
+LOAD_FARAD = 2e-12        # bench load
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# READING
+def read_values(text, source):
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        name, field = match.groups()
+        try:
+            number = float(field)
+        except ValueError:
+            raise BenchError(f"{source}: '{name}' is not a number: {field}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{source}: '{name}' is {field}")
+        if name in values and values[name] != number:
+            raise BenchError(f"{source}: '{name}' is printed twice with different values")
+        values[name] = number
+    return values
+
+
+def require(values, names, source):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{source} printed no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+# MEASUREMENTS
+def pole_error_pct(model_hz, transistor_khz):
+    if model_hz <= 0 or transistor_khz <= 0:
+        raise BenchError(f"pole must be positive: model {model_hz} Hz, transistors {transistor_khz} kHz")
+    return 100.0 * (model_hz / (1e3 * transistor_khz) - 1.0)
+
+
+def dynamic_range_db(largest_vpp, noise_uvrms):
+    if largest_vpp <= 0 or noise_uvrms <= 0:
+        raise BenchError(f"dynamic range needs a positive input and noise: {largest_vpp} Vpp, {noise_uvrms} uVrms")
+    return 20.0 * math.log10(largest_vpp / (2.0 * math.sqrt(2.0)) / (1e-6 * noise_uvrms))
+
+
+def disagreement(first, second, limits=AGREEMENT):
+    """Largest deviation against its limit, as (name, deviation, limit, kind)."""
+    worst = None
+    for name, (kind, limit) in limits.items():
+        if name not in first or name not in second:
+            raise BenchError(f"'{name}' is missing from one simulator's figures")
+        a, b = first[name], second[name]
+        if kind == "relative":
+            deviation = abs(a - b) / max(abs(a), abs(b), 1e-300)
+        else:
+            deviation = abs(a - b)
+        if worst is None or deviation / limit > worst[1] / worst[2]:
+            worst = (name, deviation, limit, kind)
+    return worst
+
+
+def read_table(path):
+    """Two columns of numbers under one header line, as ngspice's wrdata writes them."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            rows.append(tuple(float(field) for field in fields))
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numbers: {line}") from None
+        if len(fields) != len(lines[0].split()) or not all(map(math.isfinite, rows[-1])):
+            raise BenchError(f"{path} line {number} does not match its header: {line}")
+    if len(rows) < 2:
+        raise BenchError(f"{path} has fewer than two rows")
+    return rows
+
+
+def resample(points, grid):
+    """Linear interpolation of (x, y) points, x rising, onto the grid, which they must span."""
+    xs = [x for x, _ in points]
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise BenchError("servo sweep: z does not rise with x")
+    if grid[0] < xs[0] or grid[-1] > xs[-1]:
+        raise BenchError(f"servo sweep covers z from {xs[0]:.3f} to {xs[-1]:.3f} V, short of the table")
+    values, index = [], 0
+    for x in grid:
+        while xs[index + 1] < x:
+            index += 1
+        (x0, y0), (x1, y1) = points[index], points[index + 1]
+        values.append(y0 + (x - x0) * (y1 - y0) / (x1 - x0))
+    return values
+
+
+# PARAMETERS
+def parameters(leaf, passives, servo):
+    table = {"r_s": SOURCE_OHM, "r1": passives["r1_ohm"], "c": passives["c_farad"], "c_l": LOAD_FARAD}
+    for range_name, suffix in (("low", "l"), ("high", "h")):
+        for leaf_name, name in PARAMETER_OF_LEAF.items():
+            table[f"{range_name}.{name}"] = leaf[f"{leaf_name}_{suffix}"]
+        gain = (leaf[f"gw_high_{suffix}"] - leaf[f"gw_low_{suffix}"]) / GATE_STEP
+        table[f"{range_name}.k_g"] = -gain / leaf[f"a1_{suffix}"]
+    for index, current in enumerate(servo):
+        table[f"servo.i{index:02d}"] = current
+    return table
+
+
+def write_parameters(path, table, corner):
+    lines = [f"# thicap model parameters at {corner}, written by model/bench.py from the leaf-cell and device runs"]
+    lines += [f"{name} {value:.10e}" for name, value in table.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# SIMULATORS
+def run(command, folder, log, minutes, what):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except FileNotFoundError:
+        raise BenchError(f"{what}: {command[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{what} ran over {minutes} minutes") from None
+    (folder / log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-5:])
+        raise BenchError(f"{what} failed (exit {done.returncode}), see {folder / log}:\n{tail}")
+    return done.stdout
+
+
+def spice(template, folder, header, netlist, root):
+    """Runs one deck with the corner's header and the cells, and returns its printed values."""
+    lines = template.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{template} has no title line")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if match and not Path(match[1]).is_absolute():
+            line = f'.include "{root / match[1]}"'
+        body.append(line)
+    deck = folder / f"{template.stem}.sp"
+    deck.write_text("\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n")
+    text = run(["ngspice", "-b", deck.name], folder, f"{template.stem}.log", SPICE_MINUTES, f"ngspice on {template.name}")
+    log = (folder / f"{template.stem}.log").read_text()
+    if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|_error = ", log, re.M):
+        raise BenchError(f"ngspice on {template.name} reported an error, see {folder / (template.stem + '.log')}")
+    return read_values(text, template.name)
+
+
+def icarus(folder, parameter_file):
+    build = folder / "icarus"
+    build.mkdir(exist_ok=True)
+    run(["iverilog", "-g2012", "-I", str(MODEL), "-s", "thicap_run", "-o", "thicap_run.vvp", *map(str, SOURCES)],
+        build, "build.log", MODEL_MINUTES, "iverilog")
+    text = run(["vvp", "-n", "thicap_run.vvp", f"+params={parameter_file}"], build, "run.log", MODEL_MINUTES, "vvp")
+    return read_values(text, "the Icarus run")
+
+
+def verilator(folder, parameter_file):
+    build = folder / "verilator"
+    build.mkdir(exist_ok=True)
+    run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-ZERODLY", f"-I{MODEL}", "--top-module", "thicap_run",
+         "-Mdir", "obj", "-o", "thicap_run", *map(str, SOURCES)], build, "build.log", MODEL_MINUTES, "verilator")
+    text = run([str(build / "obj" / "thicap_run"), f"+params={parameter_file}"], build, "run.log", MODEL_MINUTES,
+               "the Verilator model")
+    return read_values(text, "the Verilator run")
+
+
+# BENCH
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    root = Path.cwd()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+
+    # LEAF CELLS AND DEVICES
+    leaf = require(spice(MODEL / "leaf.sp", folder, header, netlist, root),
+                   [f"{name}_{suffix}" for name in LEAF for suffix in "lh"], "leaf.sp")
+    servo = resample([(z, current) for _, z, current in read_table(folder / "servo_current.txt")], SERVO_GRID)
+    passives = require(spice(MODEL / "devices.sp", folder, header, netlist, root), ["r1_ohm", "c_farad"], "devices.sp")
+    table = parameters(leaf, passives, servo)
+    parameter_file = folder / "thicap.params"
+    write_parameters(parameter_file, table, corner)
+
+    # MODEL IN BOTH SIMULATORS
+    first = icarus(folder, parameter_file)
+    second = verilator(folder, parameter_file)
+    require(first, AGREEMENT, "the Icarus run")
+    require(second, AGREEMENT, "the Verilator run")
+    name, deviation, limit, kind = disagreement(first, second)
+    if deviation > limit:
+        raise BenchError(f"Icarus and Verilator disagree on {name}: {kind} deviation {deviation:.3g} over {limit:g}")
+
+    # WHOLE FILTER AS TRANSISTORS
+    filter_ac = require(spice(root / "benches" / "ac.sp", folder, header, netlist, root),
+                        ["f3db_low_khz", "f3db_high_khz", "f3db_low_dcp100_khz", "f3db_low_dcm100_khz"], "ac.sp")
+    noise = require(spice(root / "benches" / "noise.sp", folder, header, netlist, root), ["noise_low_uvrms"], "noise.sp")
+    distortion = require(spice(root / "benches" / "thd.sp", folder, header, netlist, root), ["thd_low_dbc"], "thd.sp")
+
+    # FIGURES
+    figures = {
+        "pole_err_low_pct": pole_error_pct(first["pole_low_hz"], filter_ac["f3db_low_khz"]),
+        "pole_err_high_pct": pole_error_pct(first["pole_high_hz"], filter_ac["f3db_high_khz"]),
+        "thd_low_dbc": first["thd_low_dbc"],
+        "dynamic_range_db": dynamic_range_db(first["largest_low_vpp"], noise["noise_low_uvrms"]),
+        "model_pole_low_khz": first["pole_low_hz"] / 1e3,
+        "model_pole_high_khz": first["pole_high_hz"] / 1e3,
+        "filter_pole_low_khz": filter_ac["f3db_low_khz"],
+        "filter_pole_high_khz": filter_ac["f3db_high_khz"],
+        "model_hd2_low_dbc": first["hd2_low_dbc"],
+        "filter_thd_low_dbc": distortion["thd_low_dbc"],
+        "thd_gap_low_db": first["thd_low_dbc"] - distortion["thd_low_dbc"],
+        "pole_err_low_dcp100_pct": pole_error_pct(first["pole_low_dcp100_hz"], filter_ac["f3db_low_dcp100_khz"]),
+        "pole_err_low_dcm100_pct": pole_error_pct(first["pole_low_dcm100_hz"], filter_ac["f3db_low_dcm100_khz"]),
+        "largest_low_mvpp": 1e3 * first["largest_low_vpp"],
+        "filter_noise_low_uvrms": noise["noise_low_uvrms"],
+        "simulators_worst_ratio": deviation / limit,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,304 @@
+// Real-number model of the thicap filter with its 1 kOhm source and 2 pF load.
+`timescale 1ns / 1ps
+
+module thicap #(
+  parameter real STEP_NS = 10.0          // fixed time step
+) (
+  input  real  vin,                      // source voltage behind R_s
+  input  real  vref,                     // mid-supply reference
+  input  logic range,                    // 1 selects the high range
+  output real  vout                      // filter node
+);
+
+  // The filter node sees the source and R1 in series, the load and its own
+  // parasitics, and the current i_C of C, whose far plate is the buffer
+  // output v_b:
+  //
+  //   (v_in - v_out)/(R_s + R1) = (C_L + C_x)*dv_out/dt + i_C
+  //   i_C = C*d(v_out - v_b)/dt,   v_b = v_w + r_o*i_C
+  //   tau_z*dv_w/dt = v_w0 - (A1*x + A2*x^2 + A3*x^3) - v_w
+  //   x = v_out - ref + k_g*s
+  //
+  // The transconductor, triode and buffer are the cubic, with the z pole as a
+  // single lag. A1, A2, A3, v_w0, r_o, f_z and C_x belong to each range.
+  //
+  // The offset servo senses z, which moves by z = g_z/A1*(v_w0 - v_w), and
+  // pushes its current I_s(z) into the node s, whose step k_g*s adds to x
+  // through the auxiliary pair:
+  //
+  //   C_s*ds/dt = I_s(z)
+  //
+  // I_s is a table over z = -0.25 V to +0.25 V in 10 mV steps, held at its
+  // end values beyond, where the detector tails saturate. The clamps on s are
+  // left out, so s is good for the small swings of normal operation, not for
+  // overload. g_z, k_g and C_s belong to each range. The model starts from the
+  // operating point of its first input sample, with the servo settled.
+
+  // PARAMETERS
+  real r_s, r1, c, c_l;
+  real a1[2], a2[2], a3[2], w0[2], r_o[2], f_z[2], c_x[2];
+  real g_z[2], k_g[2], c_s[2];
+  localparam int SERVO_POINTS = 51;
+  localparam real SERVO_LOW = -0.25;
+  localparam real SERVO_STEP = 0.01;
+  real servo_table[SERVO_POINTS];
+
+  // STATE
+  real v_c;                              // across C, v_out - v_b
+  real v_w;                              // buffer output before r_o
+  real v_s;                              // servo output from its operating point
+  real v_in_last;
+  bit  loaded = 0;
+  bit  started = 0;
+
+  function automatic real cubic(input int k, input real x);
+    return a1[k] * x + a2[k] * x * x + a3[k] * x * x * x;
+  endfunction
+
+  function automatic real slope(input int k, input real x);
+    return a1[k] + 2.0 * a2[k] * x + 3.0 * a3[k] * x * x;
+  endfunction
+
+  function automatic real servo_current(input real z);
+    real place, share;
+    int  below;
+    place = (z - SERVO_LOW) / SERVO_STEP;
+    if (place <= 0.0) return servo_table[0];
+    if (place >= SERVO_POINTS - 1) return servo_table[SERVO_POINTS - 1];
+    below = int'($floor(place));
+    share = place - below;
+    return servo_table[below] + share * (servo_table[below + 1] - servo_table[below]);
+  endfunction
+
+  // PARAMETER FILE
+  // One "name value" pair a line; # starts a comment. Every name must be
+  // given exactly once, and anything else stops the simulation.
+  localparam int RANGE_NAMES = 10;
+  localparam int NAMES = 4 + 2 * RANGE_NAMES + SERVO_POINTS;
+
+  function automatic string name_of(input int index);
+    string range_name;
+    if (index >= 4 + 2 * RANGE_NAMES) return $sformatf("servo.i%02d", index - 4 - 2 * RANGE_NAMES);
+    if (index >= 4) begin
+      range_name = index >= 4 + RANGE_NAMES ? "high." : "low.";
+      case ((index - 4) % RANGE_NAMES)
+        0: return {range_name, "a1"};
+        1: return {range_name, "a2"};
+        2: return {range_name, "a3"};
+        3: return {range_name, "w0"};
+        4: return {range_name, "r_o"};
+        5: return {range_name, "f_z"};
+        6: return {range_name, "c_x"};
+        7: return {range_name, "g_z"};
+        8: return {range_name, "k_g"};
+        default: return {range_name, "c_s"};
+      endcase
+    end
+    case (index)
+      0: return "r_s";
+      1: return "r1";
+      2: return "c";
+      default: return "c_l";
+    endcase
+  endfunction
+
+  function automatic void assign_value(input int index, input real value);
+    int k;
+    if (index >= 4 + 2 * RANGE_NAMES) begin
+      servo_table[index - 4 - 2 * RANGE_NAMES] = value;
+      return;
+    end
+    if (index >= 4) begin
+      k = index >= 4 + RANGE_NAMES ? 1 : 0;
+      case ((index - 4) % RANGE_NAMES)
+        0: a1[k] = value;
+        1: a2[k] = value;
+        2: a3[k] = value;
+        3: w0[k] = value;
+        4: r_o[k] = value;
+        5: f_z[k] = value;
+        6: c_x[k] = value;
+        7: g_z[k] = value;
+        8: k_g[k] = value;
+        default: c_s[k] = value;
+      endcase
+      return;
+    end
+    case (index)
+      0: r_s = value;
+      1: r1 = value;
+      2: c = value;
+      default: c_l = value;
+    endcase
+  endfunction
+
+  // Separators by code, because Icarus compares a string byte with a
+  // one-character literal wrongly
+  function automatic bit cuts(input byte ch);
+    return ch == 8'd32 || ch == 8'd9 || ch == 8'd10 || ch == 8'd13 || ch == 8'd35;
+  endfunction
+
+  // Whole token of the form [sign] digits [. digits] [e [sign] digits], or
+  // with the point first, as in .5
+  function automatic bit is_number(input string token);
+    int  i = 0;
+    int  digits = 0;
+    byte ch;
+
+    if (token.len() == 0) return 0;
+    ch = token[0];
+    if (ch == 8'd43 || ch == 8'd45) i++;                                 // + -
+    while (i < token.len() && token[i] >= 8'd48 && token[i] <= 8'd57) begin
+      i++;
+      digits++;
+    end
+    if (i < token.len() && token[i] == 8'd46) begin                      // .
+      i++;
+      while (i < token.len() && token[i] >= 8'd48 && token[i] <= 8'd57) begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (i < token.len() && (token[i] == 8'd101 || token[i] == 8'd69)) begin   // e E
+      i++;
+      if (i < token.len() && (token[i] == 8'd43 || token[i] == 8'd45)) i++;
+      digits = 0;
+      while (i < token.len() && token[i] >= 8'd48 && token[i] <= 8'd57) begin
+        i++;
+        digits++;
+      end
+      if (digits == 0) return 0;
+    end
+    return i == token.len();
+  endfunction
+
+  task automatic load(input string path);
+    int file, line_number, index, start, tokens;
+    byte ch;
+    bit given[NAMES];
+    string line, token[3], number;
+    real value;
+
+    for (int k = 0; k < NAMES; k++) given[k] = 0;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "thicap model: cannot open parameter file '%s'", path);
+    line_number = 0;
+    while (!$feof(file)) begin
+      line = "";
+      if ($fgets(line, file) == 0) break;
+      line_number++;
+
+      // split on white space, up to a comment
+      tokens = 0;
+      start = -1;
+      for (int i = 0; i <= line.len(); i++) begin
+        ch = i < line.len() ? line[i] : 8'd32;
+        if (cuts(ch)) begin
+          if (start >= 0) begin
+            if (tokens < 3) token[tokens] = line.substr(start, i - 1);
+            tokens++;
+          end
+          start = -1;
+          if (ch == 8'd35) break;                                       // #
+        end else if (start < 0) start = i;
+      end
+      if (tokens == 0) continue;
+
+      number = "";
+      if (tokens > 1) number = token[1];
+      if (tokens != 2 || !is_number(number) || $sscanf(number, "%g", value) != 1)
+        $fatal(1, "thicap model: %s line %0d is not 'name value': %s", path, line_number, line);
+      if (value != value || value > 1e300 || value < -1e300)
+        $fatal(1, "thicap model: %s line %0d has a value out of range: %s", path, line_number, line);
+      index = -1;
+      for (int k = 0; k < NAMES; k++) if (name_of(k) == token[0]) index = k;
+      if (index < 0) $fatal(1, "thicap model: %s line %0d names unknown parameter '%s'", path, line_number, token[0]);
+      if (given[index]) $fatal(1, "thicap model: %s line %0d gives '%s' twice", path, line_number, token[0]);
+      given[index] = 1;
+      assign_value(index, value);
+    end
+    $fclose(file);
+    for (int k = 0; k < NAMES; k++)
+      if (!given[k]) $fatal(1, "thicap model: %s has no value for '%s'", path, name_of(k));
+
+    // Ranges that the equations need
+    if (r_s < 0.0 || r1 <= 0.0 || c <= 0.0 || c_l < 0.0)
+      $fatal(1, "thicap model: %s has a negative or zero R1, C or R_s, C_L", path);
+    for (int k = 0; k < 2; k++)
+      if (r_o[k] < 0.0 || f_z[k] <= 0.0 || c_x[k] < 0.0 || a1[k] <= 0.0 || c_s[k] <= 0.0 || k_g[k] == 0.0)
+        $fatal(1, "thicap model: %s has a negative r_o or C_x, f_z, A1 or C_s at zero or below, or k_g at zero", path);
+    loaded = 1;
+    started = 0;
+  endtask
+
+  // Starts again from the operating point at the next step
+  task automatic restart();
+    started = 0;
+  endtask
+
+  // Small-signal pole of one range, for search brackets
+  function automatic real pole_hz(input int k);
+    return 1.0 / (2.0 * 3.14159265358979 * (r_s + r1) * (c * (1.0 + a1[k]) + c_l + c_x[k]));
+  endfunction
+
+  // IMPLICIT STEP
+  // The filter node takes the trapezoidal rule, m*(y1 - y0)*2/h =
+  // g(y1) + g(y0), which keeps the pole's frequency. The z pole and the r_o*C
+  // corner are far faster than the pole and take backward Euler, which damps
+  // them at any step and lets f_z go to infinity or r_o to zero. The cubic is
+  // linearised about the last step, so a step is one linear solve, eliminated
+  // from the z pole outwards.
+  always #(STEP_NS) begin
+    int  k;
+    real h, r, c_p, x, f0, d, k_z, k_c, w_a, w_b, c_a, c_b, v_new, z;
+
+    if (!loaded) $fatal(1, "thicap model: no parameter file was loaded before the first step");
+    else begin
+      k = range ? 1 : 0;
+      h = STEP_NS * 1e-9;
+      r = r_s + r1;
+      c_p = c_l + c_x[k];
+      x = vout - vref;
+
+      // OPERATING POINT
+      // The servo has taken up the input's DC, so x + k_g*s is zero.
+      if (!started) begin
+        vout = vin;
+        v_s = -(vout - vref) / k_g[k];
+        v_w = w0[k];
+        v_c = vout - v_w;
+        v_in_last = vin;
+        started = 1;
+      end else begin
+        // servo, forward Euler, since it is some ten thousand steps slow
+        z = g_z[k] / a1[k] * (w0[k] - v_w);
+        v_s += h * servo_current(z) / c_s[k];
+        x += k_g[k] * v_s;
+
+        f0 = cubic(k, x);
+        d = slope(k, x);
+        k_z = 1.0 / (2.0 * 3.14159265358979 * f_z[k] * h);
+        k_c = r_o[k] * c / h;
+
+        // z pole: v_w1 = w_a + w_b*v_out1
+        w_a = (k_z * v_w + w0[k] - f0 + d * vout) / (k_z + 1.0);
+        w_b = -d / (k_z + 1.0);
+
+        // buffer output resistance: v_c1 = c_a + c_b*v_out1
+        c_a = (k_c * v_c - w_a) / (k_c + 1.0);
+        c_b = (1.0 - w_b) / (k_c + 1.0);
+
+        // filter node
+        v_new = (2.0 * c_p / h * vout - 2.0 * c / h * (c_a - v_c) + (vin + v_in_last - vout) / r)
+              / (2.0 * c_p / h + 2.0 * c * c_b / h + 1.0 / r);
+
+        v_w = w_a + w_b * v_new;
+        v_c = c_a + c_b * v_new;
+        vout = v_new;
+        v_in_last = vin;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+# KNOWN-ANSWER RC
+# R = r_s + r1 = 10 kOhm. Low range C*(1 + a1) = 100 pF, pole 159.155 kHz.
+# High range C*(1 + a1) + c_l + c_x = 20 pF, pole 795.775 kHz. The z pole
+# sits far above the step rate, r_o is zero and the servo table is empty.
+RC = {
+    "r_s": 1000, "r1": 9000, "c": 10e-12, "c_l": 0,
+    "low.a1": 9, "low.a2": 0, "low.a3": 0, "low.w0": 1.65, "low.r_o": 0, "low.f_z": 1e12, "low.c_x": 0,
+    "low.g_z": 9, "low.k_g": -1, "low.c_s": 4.5e-12,
+    "high.a1": 0.5, "high.a2": 0, "high.a3": 0, "high.w0": 1.65, "high.r_o": 0, "high.f_z": 1e12,
+    "high.c_x": 5e-12, "high.g_z": 0.5, "high.k_g": -1, "high.c_s": 4.5e-12,
+    **{f"servo.i{index:02d}": 0 for index in range(51)},
+}
+
+# LINEAR SERVO
+# 10 nS over the table, so that with g_z = 4.5 and k_g = -1 a step of input
+# DC is taken up by s with a time constant of C_s/(10 nS * 4.5) = 100 us.
+SERVO = {**RC, "low.g_z": 4.5, **{f"servo.i{index:02d}": 10e-9 * (-0.25 + 0.01 * index) for index in range(51)}}
+
+
+def write(path, header, table):
+    lines = [f"# {line}" for line in header] + [f"{name} {value:.10g}" for name, value in table.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(folder):
+    generator = "written by tests/cases/write_model_cases.py"
+    write(folder / "model_rc.params", ["Known-answer RC of the thicap model, " + generator], RC)
+    write(folder / "model_a2_plus.params", ["The known-answer RC with A2 = +20 /V in the low range, " + generator],
+          {**RC, "low.a2": 20})
+    write(folder / "model_a2_minus.params", ["The known-answer RC with A2 = -20 /V in the low range, " + generator],
+          {**RC, "low.a2": -20})
+    write(folder / "model_ro.params", ["The known-answer RC with r_o = 100 kOhm in the low range, " + generator],
+          {**RC, "low.r_o": 100e3})
+    write(folder / "model_fz.params", ["The known-answer RC with the z pole at 1 MHz in the low range, " + generator],
+          {**RC, "low.f_z": 1e6})
+    write(folder / "model_a3_plus.params", ["The known-answer RC with A3 = +1000 /V2 in the low range, " + generator],
+          {**RC, "low.a3": 1000})
+    write(folder / "model_a3_minus.params", ["The known-answer RC with A3 = -1000 /V2 in the low range, " + generator],
+          {**RC, "low.a3": -1000})
+    write(folder / "model_servo.params", ["The known-answer RC with a linear 10 nS servo, " + generator], SERVO)
+    write(folder / "model_missing.params", ["The known-answer RC without high.f_z, " + generator],
+          {name: value for name, value in RC.items() if name != "high.f_z"})
+    (folder / "model_garbled.params").write_text("# A value with a unit suffix, " + generator + "\nr_s 1k\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent))

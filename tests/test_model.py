@@ -1,0 +1,221 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+CASES = ROOT / "tests" / "cases"
+SOURCES = [str(MODEL / "thicap.sv")]
+
+sys.path.insert(0, str(MODEL))
+import bench  # noqa: E402
+
+
+# SIMULATOR BUILDS
+# Each top is built once a session in each simulator.
+
+def build(kind, top, folder):
+    sources = [*SOURCES, str(MODEL / f"{top}.sv")]
+    if kind == "icarus":
+        image = folder / f"{top}.vvp"
+        subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-s", top, "-o", str(image), *sources], check=True)
+        return ["vvp", "-n", str(image)]
+    subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-ZERODLY", f"-I{MODEL}", "--top-module", top,
+                    "-Mdir", str(folder / f"{top}_obj"), "-o", top, *sources],
+                   check=True, capture_output=True)
+    return [str(folder / f"{top}_obj" / top)]
+
+
+@pytest.fixture(scope="module", params=["icarus", "verilator"])
+def simulator(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(request.param)
+    return {top: build(request.param, top, folder) for top in ("thicap_tb", "thicap_run")}
+
+
+# SELF-CHECKING TESTBENCH
+# Known RC poles in both ranges, no harmonics without nonlinear terms, the
+# size and phase of HD2 and HD3 for either sign of A2 and A3, the shelf of
+# r_o, the z pole, and the time constant of a linear servo.
+
+def test_selfcheck(simulator):
+    done = subprocess.run([*simulator["thicap_tb"], f"+cases={CASES}"], capture_output=True, text=True, timeout=300)
+    print(done.stdout)
+    assert done.returncode == 0
+    assert "thicap_tb: all checks passed" in done.stdout
+    assert done.stdout.count(": pass") == 12
+
+
+# PARAMETER FILES THAT MUST FAIL
+
+@pytest.mark.parametrize("case, message", [
+    ("no_such_file.params", "cannot open parameter file"),
+    ("model_garbled.params", "is not 'name value'"),
+    ("model_missing.params", "has no value for 'high.f_z'"),
+])
+def test_bad_parameter_file(simulator, case, message):
+    done = subprocess.run([*simulator["thicap_run"], f"+params={CASES / case}"], capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+    assert "pole_low_hz" not in done.stdout
+
+
+def test_duplicate_and_unknown_names(simulator, tmp_path):
+    text = (CASES / "model_rc.params").read_text()
+    (tmp_path / "twice.params").write_text(text + "c 10e-12\n")
+    (tmp_path / "unknown.params").write_text(text + "low.a4 1\n")
+    for name, message in (("twice", "gives 'c' twice"), ("unknown", "unknown parameter 'low.a4'")):
+        done = subprocess.run([*simulator["thicap_run"], f"+params={tmp_path / name}.params"], capture_output=True,
+                              text=True, timeout=60)
+        assert done.returncode != 0
+        assert message in done.stdout + done.stderr
+
+
+# BENCH MEASUREMENTS
+
+def test_pole_error_known_answer():
+    assert bench.pole_error_pct(105e3, 100.0) == pytest.approx(5.0)
+    assert bench.pole_error_pct(95e3, 100.0) == pytest.approx(-5.0)
+    # transistors in kHz, model in Hz: a slip of units is a factor of 1000
+    assert abs(bench.pole_error_pct(100.0, 100.0)) > 99
+
+
+def test_pole_error_rejects_nonsense():
+    with pytest.raises(bench.BenchError):
+        bench.pole_error_pct(0.0, 100.0)
+    with pytest.raises(bench.BenchError):
+        bench.pole_error_pct(100e3, -1.0)
+
+
+def test_dynamic_range_known_answer():
+    # 100 mVpp is 35.36 mVrms, 60 dB over 35.36 uVrms
+    assert bench.dynamic_range_db(0.1, 0.1 / (2 * math.sqrt(2)) * 1e3) == pytest.approx(60.0, abs=1e-9)
+    # twice the input is 6 dB more
+    assert bench.dynamic_range_db(0.2, 35.355) - bench.dynamic_range_db(0.1, 35.355) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(bench.BenchError):
+        bench.dynamic_range_db(0.1, 0.0)
+
+
+def test_disagreement_picks_worst_in_both_orders():
+    limits = {"a": ("relative", 1e-3), "b": ("absolute", 0.01)}
+    small = {"a": 1.0, "b": 0.0}
+    large = {"a": 1.0005, "b": 0.02}
+    for first, second in ((small, large), (large, small)):
+        name, deviation, limit, kind = bench.disagreement(first, second, limits)
+        assert name == "b"
+        assert deviation == pytest.approx(0.02)
+    # the other way round: a far off, b close
+    name, deviation, _, _ = bench.disagreement({"a": 1.0, "b": 0.0}, {"a": 1.01, "b": 0.001}, limits)
+    assert name == "a"
+    assert deviation == pytest.approx(0.01 / 1.01)
+
+
+def test_disagreement_missing_figure():
+    with pytest.raises(bench.BenchError):
+        bench.disagreement({"a": 1.0}, {}, {"a": ("relative", 1e-3)})
+
+
+def test_read_values():
+    values = bench.read_values("No. of Data Rows : 1\nr1_ohm = 2.0196e+04\nc_farad = 1.0e-11\n", "deck")
+    assert values == {"r1_ohm": 2.0196e4, "c_farad": 1e-11}
+    with pytest.raises(bench.BenchError):
+        bench.read_values("r1_ohm = 2.0x\n", "deck")
+    with pytest.raises(bench.BenchError):
+        bench.read_values("r1_ohm = nan\n", "deck")
+    with pytest.raises(bench.BenchError):
+        bench.read_values("a = 1\na = 2\n", "deck")
+    with pytest.raises(bench.BenchError):
+        bench.require({"a": 1.0}, ["a", "b"], "deck")
+
+
+def test_parameter_table_maps_both_ranges(tmp_path):
+    leaf = {f"{name}_{suffix}": index + (100 if suffix == "h" else 0)
+            for index, name in enumerate(bench.LEAF) for suffix in "lh"}
+    leaf.update({"a1_l": 6.0, "gw_low_l": 1.5, "gw_high_l": 1.62, "a1_h": 0.6, "gw_low_h": 1.6, "gw_high_h": 1.612})
+    table = bench.parameters(leaf, {"r1_ohm": 20e3, "c_farad": 10e-12}, [float(k) for k in range(51)])
+    assert table["low.a1"] == 6.0 and table["high.a1"] == 0.6
+    assert table["low.r_o"] == 4 and table["high.f_z"] == 105 and table["high.c_s"] == 108
+    # w rises 120 mV for 20 mV on g against A1 = 6: k_g = -1; high range -1 too
+    assert table["low.k_g"] == pytest.approx(-1.0) and table["high.k_g"] == pytest.approx(-1.0)
+    assert table["servo.i00"] == 0.0 and table["servo.i50"] == 50.0
+    assert table["r1"] == 20e3 and table["c"] == 10e-12 and table["r_s"] == 1e3 and table["c_l"] == 2e-12
+    bench.write_parameters(tmp_path / "t.params", table, "tt")
+    assert len([line for line in (tmp_path / "t.params").read_text().splitlines() if not line.startswith("#")]) == 75
+
+
+def test_parameter_file_loads_in_model(simulator, tmp_path):
+    # Every name that the bench writes is one that the model reads, exactly once.
+    leaf = {f"{name}_{suffix}": 1.0 for name in bench.LEAF for suffix in "lh"}
+    leaf.update({"gw_low_l": 1.0, "gw_high_l": 1.1, "gw_low_h": 1.0, "gw_high_h": 1.01})
+    table = bench.parameters(leaf, {"r1_ohm": 20e3, "c_farad": 10e-12}, [0.0] * 51)
+    bench.write_parameters(tmp_path / "t.params", table, "tt")
+    done = subprocess.run([*simulator["thicap_run"], f"+params={tmp_path / 't.params'}", "+mode=none"],
+                          capture_output=True, text=True, timeout=60)
+    assert "unknown +mode=none" in done.stdout + done.stderr
+
+
+def test_servo_table_resampling():
+    # y = 2x sampled at -0.3, 0.05, 0.3 reads back exactly on the grid
+    values = bench.resample([(-0.3, -0.6), (0.05, 0.1), (0.3, 0.6)], bench.SERVO_GRID)
+    assert len(values) == 51
+    assert values[0] == pytest.approx(-0.5) and values[25] == pytest.approx(0.0) and values[50] == pytest.approx(0.5)
+    with pytest.raises(bench.BenchError):
+        bench.resample([(-0.3, 0.0), (0.2, 0.0)], bench.SERVO_GRID)       # short of +0.25 V
+    with pytest.raises(bench.BenchError):
+        bench.resample([(-0.3, 0.0), (0.3, 0.0), (0.29, 0.0)], bench.SERVO_GRID)   # z turns back
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "servo_current.txt"
+    path.write_text(" v-sweep zdev current\n-0.06 -0.33 -9.8e-09\n0.06 0.32 9.6e-09\n")
+    assert bench.read_table(path) == [(-0.06, -0.33, -9.8e-09), (0.06, 0.32, 9.6e-09)]
+    path.write_text(" v-sweep zdev current\n-0.06 -0.33\n0.06 0.32 9.6e-09\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path)
+    path.write_text(" v-sweep zdev current\n-0.06 -0.33 x\n0.06 0.32 9.6e-09\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path)
+    with pytest.raises(bench.BenchError):
+        bench.read_table(tmp_path / "absent.txt")
+
+
+def test_bench_needs_signoff_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(MODEL / "bench.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR is not set" in done.stderr
+    assert done.stdout == ""
+
+
+def test_spice_deck_needs_title(tmp_path):
+    template = tmp_path / "untitled.sp"
+    template.write_text(".control\n.endc\n")
+    with pytest.raises(bench.BenchError):
+        bench.spice(template, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", ROOT)
+
+
+def test_cases_match_their_generator(tmp_path):
+    sys.path.insert(0, str(CASES))
+    import write_model_cases
+    write_model_cases.main(tmp_path)
+    for written in tmp_path.glob("*.params"):
+        assert written.read_text() == (CASES / written.name).read_text(), written.name
+
+
+def test_spice_error_on_stderr_fails(tmp_path, monkeypatch):
+    # ngspice writes some errors to stderr and still exits 0
+    template = tmp_path / "deck.sp"
+    template.write_text("* deck\n.end\n")
+
+    def fake_run(command, folder, log, minutes, what):
+        (folder / log).write_text("r1_ohm = 1000\nError: RHS \"1m/abs(i(vnosuch))\" invalid\n")
+        return "r1_ohm = 1000\n"
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    with pytest.raises(bench.BenchError):
+        bench.spice(template, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", ROOT)
