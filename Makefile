@@ -94,8 +94,8 @@ plots: netlist gds
 # MODEL RECORDS
 # THD against amplitude in both ranges at every corner and a long spectrum at
 # tt, from the model with each corner's parameters, then the transistors' THD
-# at three points of the sweep at tt and ss_cold. Matplotlib draws the plots.
-CHECK_VPP := 20m,64.43263m,111.4274m
+# at six amplitudes at tt and ss_cold. Matplotlib draws the plots.
+CHECK_VPP := 20m,30m,40m,50m,64.43263m,111.4274m
 
 records: netlist
 	$(SIGNOFF) sim signoff/thicap.toml model --samples 0 -j $(JOBS) --out build/records_model

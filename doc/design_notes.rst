@@ -187,3 +187,38 @@ The filter was run at 3.6 V with the kit's safe-operating-area check on (``make 
 - Gate oxide. The process specification allows VGS up to 3.3 V at 27 C for the HV devices. The range inverters (Ip1, In1, Ip2, In2) swing their gates rail to rail, so one device of each sees 3.6 V. The range switches Msw and Mswa (gate on ``hi`` at 0 V, well on vdd) and the finger switches Mon and Moff (gate on ``hi`` or ``hi_b`` at 3.6 V, bulk on vss) see 3.6 V from gate to bulk, and Mon 3.04 V from gate to source in the high range. These warnings are real: the supply range is the specification's, so no circuit change is made, and the stress is stated in the README.
 - Drain-source. Up to 3.6 V, where the process specification gives a drain-source breakdown of at least 5.3 V (BVDSSNHV045, BVDSSPHV04). Not a real stress.
 - Bulk junctions. Up to 3.6 V against a card limit of 1.6 V, where the process specification gives a junction breakdown of 12 V (BVNPWhv, BVPNWhv). Not a real stress.
+
+Model
+-----
+
+The real-number model (``model/thicap.sv``) takes its parameters at each corner from the leaf cells and the kit's devices (``model/leaf.sp``, ``model/leaf_dc.sp``, ``model/devices.sp``). The failures below were met while it was built. Figures marked model bench come from ``signoff sim signoff/thicap.toml model`` at the five corners on this tree.
+
+Ringing of the fast states
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first step used the trapezoidal rule for all three states. With r_o = 0 and the z pole far above the step rate, as in the testbench's plain RC, a range change left an undamped alternation of one step, which read -64.5 dBc of THD on a linear filter. The z pole and the r_o*C corner now take backward Euler, which damps them at any step. The main pole keeps the trapezoidal rule, and the poles at tt moved by less than 0.1 %.
+
+One sample too many
+~~~~~~~~~~~~~~~~~~~
+
+SystemVerilog's int' cast rounds, and the analyser added 0.5 before it, so a window of 10,000 steps took 10,001. Every harmonic then read about 1.2e-7 V of leakage, which is -88 dBc on a linear filter. The window now rounds once.
+
+Model without the servo
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model, as the thicap architecture (Model) writes it, had no servo. At tt it read -56.2 dBc of THD at 20 mVpp against -48.3 dBc from the transistors, and the largest input at -40 dBc came out near 128 mVpp. A transistor run with the servo's gate held still gave -56.3 dBc (scratch run), so the model's static path was right and the servo's detectors add the rest. The servo now is in the model as its static current against z, taken from the leaf cells, on a 4.2 to 5.1 pF node that steers x through the auxiliary pair. That closes part of the gap: the model bench gives thd_gap_low_db of -4.1 to -5.6 dB at the five corners. The rest is the lag of the detector mirrors, which run at tens of pA (design review, MR-1), and the model's THD and dynamic range are therefore optimistic. The datasheet gives the transistors' figures beside them.
+
+Input DC and the model's pole
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 100 mV of input DC the model's low pole read 7.8 % under the transistors at tt, because the cubic was taken at balance (design review, MR-2). The cubic is now fitted with the input 100 mV above and below ``ref`` as well. That fit at first ran in the same deck as the other leaf runs, and at ss_cold its high-range sweep fell back to a transient operating point at every step and ran past the bench's 10 minutes. It is now a deck of its own, run once a range, with an operating point before each sweep and a 0.5 mV grid: 2 to 3 s at ss_cold. The model bench gives pole_err_low_dcp100_pct and pole_err_low_dcm100_pct within ±0.25 %.
+
+Icarus and strings
+~~~~~~~~~~~~~~~~~~
+
+Icarus Verilog 13 compared a byte of a string with a one-character literal wrongly, crashed on a queue of strings in an automatic task, and would not take an array element as the first argument of $sscanf. Verilator returned -1, not 2, from a $sscanf whose third conversion met the end of the line. The parameter loader therefore splits each line by character codes into a fixed array and checks each value token itself, and both simulators give identical figures (simulators_worst_ratio = 0 at every corner).
+
+R1 ring metal
+-------------
+
+Our own wide-metal script (``layout/rules/widespace.py``) found four 0.2 um slots in Metal1 around R1, where M1.e asks for 0.22 um beside a line wider than 0.3 um. The Metal1 that ``layout/passives.tcl`` drew over the guard ring sat 0.2 um outside the rppd generator's own 0.16 um ring metal, over runs of 6.6 to 19.5 um. The kit's KLayout DRC of the drawn filter passed with them in place. Each slot lies inside one merged polygon, between the two ring metals and the dummy straps that join them. The ring metal now reaches inwards over the generator's, and the script gives no violation, with 0.25 um as the smallest Metal1 space beside a wide line.

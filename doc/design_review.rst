@@ -170,3 +170,60 @@ The auxiliary pair and the new servo were given, with the specification, the pla
      - Own rows servo_startup_dc_plus and servo_startup_dc_minus (CI): 220 to 423 us.
 
 The reviewer also ran, and found no fault in: a 5 ms overload of ±0.5 V in the low range (565 to 885 us to recover, before the changes above), THD at ss_cold with ±100 mV of input DC (-48.0 to -55.2 dBc), and toggles with ±100 mV of input DC at four corners (within 7 mV after 20 us). Reasoned only, not run: leakage of the well of Mcu, which sits on s and is not in the schematic models, and the servo's stability in the high range.
+
+Review of the model
+-------------------
+
+The real-number model, its testbench and the bench that feeds it were given, with the specification, the plan and the netlists, to a reviewer who had no part in them, with the task of finding cases that fail. The reviewer ran each case below on scratch copies, at tt and ss_cold unless named, against the tree of the time. The fixes were then run by the model's own testbench and by ``signoff sim signoff/thicap.toml model`` at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case (as run)
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - MR-1
+     - The model's THD at 20 mVpp reads 5.6 dB better than the transistors at tt (-53.9 against -48.3 dBc) and 5.0 dB at ss_cold (-50.0 against -45.0 dBc), so model_thd_low prints met at ss_cold where the transistors miss -46 dBc. The servo's output current lags the 10 kHz tone: the servo cell alone, driven with 60 mV at 10 kHz on z, gives a fundamental of 0.386 nA at -32 degrees against 0.467 nA at 0 degrees from the static table, and 41 pA at the second harmonic against 0.6 pA. With the servo held still, transistors and model agree within 0.1 dB (-56.27 and -56.16 dBc).
+     - high for the stretch rows, which gate nothing
+     - Not fixed. The detector mirrors run at tens of pA and their poles move with the current, which a static table cannot express. The bench now also runs the transistors' THD at each corner and prints the gap (thd_gap_low_db), and the datasheet gives both figures and the largest input from the transistors at tt and ss_cold.
+     - Model bench at five corners: thd_gap_low_db -4.1 to -5.6 dB. ``make records``: transistors against model at 20, 64 and 111 mVpp at tt and ss_cold.
+   * - MR-2
+     - With 100 mV of input DC either way the model's low pole missed the transistors by -7.8 and -7.6 % at tt (96.15 against 104.32 and 104.12 kHz), because the cubic was always taken at balance while both pairs run 100 mV unbalanced.
+     - medium
+     - A second leaf deck fits the cubic again with the input 100 mV above and below ``ref``, with the servo's gate at its closed-loop value there. The model takes the cubic on the parabola through the three levels, at the DC that the servo has taken up.
+     - Model bench: pole_err_low_dcp100_pct and pole_err_low_dcm100_pct, within ±0.25 % at the five corners. Testbench case dc_pole_plus and dc_pole_minus (A1 of 4 and 19 at the two levels).
+   * - MR-3
+     - The analyser kept input DC in its sums, so gain_db at 100 mV read -2.97 instead of -3.01 dB and the pole 97.39 instead of 96.15 kHz. distortion() restarted the servo at zero whatever the input DC and settled for one period, which read -43.2 dBc at 100 mV of DC against -53.7 dBc settled.
+     - medium
+     - The analyser takes the input DC out of both sums. The model starts from the operating point of its first input sample with the servo settled on that DC, and distortion() restarts it there.
+     - Testbench case dc_pole_plus and dc_pole_minus; model bench pole_err_low_dcp100_pct.
+   * - MR-4
+     - The testbench passed with r_o doubled or dropped, f_z halved, the sign of A3 flipped, or g_z and A1 swapped.
+     - medium
+     - Known-answer cases for the shelf of r_o at 2 MHz, the gain at a 1 MHz z pole, HD3 size and phase for either sign of A3, HD2 phase for either sign of A2 against its expected value, and a servo with g_z unequal to A1.
+     - Testbench, 14 checks. Each of the four mutations (r_o doubled, f_z halved, A3 negated in the step, g_z and A1 swapped) fails at least one (scratch run in Icarus).
+   * - MR-5
+     - The bench searched only ngspice's stdout for errors, and a deck whose measure failed on stderr still gave a value.
+     - low
+     - The bench searches the whole log of each deck.
+     - ``tests/test_model.py``, test_spice_error_on_stderr_fails.
+   * - MR-6
+     - The loader took 9.0e3.7, 9000-5 and 9e3e-3 as 9000 and 1e999 as infinity, and Verilator took 9e as 9 where Icarus refused it.
+     - low
+     - Each value must be a whole number token and finite.
+     - ``tests/test_model.py``, test_garbled_number in both simulators.
+   * - MR-7
+     - About half of the +0.6 to +0.8 % bias of the high pole came from the estimated wire load on ``out`` and p, which the leaf deck left out.
+     - low
+     - The leaf decks carry the same 80 fF on p, which joins C_x.
+     - Model bench: pole_err_high_pct +0.24 to +0.57 % at the five corners.
+   * - MR-8
+     - A model that is never loaded drives ``out`` at 0 V without a message (read, not run).
+     - low
+     - The first step stops with an error when no parameter file was loaded.
+     - Read.
+
+The reviewer also checked, and found sound: the step against the plan's equations and the signs of A1, k_g, the servo table and r_o; 10 ns against 2.5 ns steps (0.02 and 0.075 % on the poles, 0.002 dB on THD); the analyser's sample pairing and whole-period windows; harmonics 2 to 10 and the -3.0103 dB point as the transistor benches take them; Icarus against Verilator (identical figures); and the R1 fault, which moves the filter to 171.5 kHz while the model stays at 96.2 kHz because ``devices.sp`` draws R1 as designed. Not checked by the reviewer: ff_hot, the high range's THD, the record mode, the extracted configuration and Verilator on the mutations.

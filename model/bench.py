@@ -24,9 +24,11 @@ AGREEMENT = {
     "largest_low_vpp": ("relative", 1e-3),
 }
 
-LEAF = ["a1", "a2", "a3", "w0", "ro", "fz", "cx", "gz", "cs", "gw_low", "gw_high"]
+LEAF = ["a1", "a2", "a3", "w0", "ro", "fz", "cx", "gz", "cs", "gw_low", "gw_high",
+        "a1p", "a2p", "a3p", "a1m", "a2m", "a3m"]
 PARAMETER_OF_LEAF = {"a1": "a1", "a2": "a2", "a3": "a3", "w0": "w0", "ro": "r_o", "fz": "f_z", "cx": "c_x",
-                     "gz": "g_z", "cs": "c_s"}
+                     "gz": "g_z", "cs": "c_s", "a1p": "a1_p100", "a2p": "a2_p100", "a3p": "a3_p100",
+                     "a1m": "a1_m100", "a2m": "a2_m100", "a3m": "a3_m100"}
 GATE_STEP = 20e-3         # auxiliary gate swing of the leaf deck, -10 mV to +10 mV
 SERVO_GRID = [round(-0.25 + 0.01 * k, 10) for k in range(51)]
 SOURCE_OHM = 1e3          # bench source resistance
@@ -150,13 +152,18 @@ def write_parameters(path, table, corner):
 
 
 # SIMULATORS
+def _text(output):
+    return output.decode(errors="replace") if isinstance(output, bytes) else output or ""
+
+
 def run(command, folder, log, minutes, what):
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
     except FileNotFoundError:
         raise BenchError(f"{what}: {command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{what} ran over {minutes} minutes") from None
+    except subprocess.TimeoutExpired as stopped:
+        (folder / log).write_text(_text(stopped.stdout) + _text(stopped.stderr))
+        raise BenchError(f"{what} ran over {minutes} minutes, see {folder / log}") from None
     (folder / log).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-5:])
@@ -164,9 +171,17 @@ def run(command, folder, log, minutes, what):
     return done.stdout
 
 
-def spice(template, folder, header, netlist, root):
-    """Runs one deck with the corner's header and the cells, and returns its printed values."""
-    lines = template.read_text().splitlines()
+def spice(template, folder, header, netlist, root, setting=None, stem=None):
+    """Runs one deck with the corner's header and the cells, and returns its printed values.
+
+    setting replaces one .param line of the deck, as (old line, new line)."""
+    text = template.read_text()
+    if setting:
+        if setting[0] not in text.splitlines():
+            raise BenchError(f"{template} has no line '{setting[0]}'")
+        text = text.replace(setting[0], setting[1])
+    lines = text.splitlines()
+    stem = stem or template.stem
     if not lines or not lines[0].startswith("*"):
         raise BenchError(f"{template} has no title line")
     body = []
@@ -175,13 +190,13 @@ def spice(template, folder, header, netlist, root):
         if match and not Path(match[1]).is_absolute():
             line = f'.include "{root / match[1]}"'
         body.append(line)
-    deck = folder / f"{template.stem}.sp"
+    deck = folder / f"{stem}.sp"
     deck.write_text("\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n")
-    text = run(["ngspice", "-b", deck.name], folder, f"{template.stem}.log", SPICE_MINUTES, f"ngspice on {template.name}")
-    log = (folder / f"{template.stem}.log").read_text()
+    text = run(["ngspice", "-b", deck.name], folder, f"{stem}.log", SPICE_MINUTES, f"ngspice on {deck.name}")
+    log = (folder / f"{stem}.log").read_text()
     if re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|_error = ", log, re.M):
-        raise BenchError(f"ngspice on {template.name} reported an error, see {folder / (template.stem + '.log')}")
-    return read_values(text, template.name)
+        raise BenchError(f"ngspice on {deck.name} reported an error, see {folder / (stem + '.log')}")
+    return read_values(text, deck.name)
 
 
 def icarus(folder, parameter_file):
@@ -218,8 +233,12 @@ def main():
             raise BenchError(f"{path} is missing")
 
     # LEAF CELLS AND DEVICES
-    leaf = require(spice(MODEL / "leaf.sp", folder, header, netlist, root),
-                   [f"{name}_{suffix}" for name in LEAF for suffix in "lh"], "leaf.sp")
+    leaf = spice(MODEL / "leaf.sp", folder, header, netlist, root)
+    for suffix, level in (("l", "0"), ("h", "1")):
+        levels = spice(MODEL / "leaf_dc.sp", folder, header, netlist, root,
+                       (".param highrange=0", f".param highrange={level}"), f"leaf_dc_{suffix}")
+        leaf.update({f"{name}_{suffix}": value for name, value in levels.items()})
+    leaf = require(leaf, [f"{name}_{suffix}" for name in LEAF for suffix in "lh"], "the leaf decks")
     servo = resample([(z, current) for _, z, current in read_table(folder / "servo_current.txt")], SERVO_GRID)
     passives = require(spice(MODEL / "devices.sp", folder, header, netlist, root), ["r1_ohm", "c_farad"], "devices.sp")
     table = parameters(leaf, passives, servo)

@@ -10,7 +10,8 @@ Ibcl vdd ibcl 10u
 Rrefcl refsrc refcl 100
 Vrcl rgcl 0 0
 Rrcl rgcl rangecl 1k
-Xgmcl refcl refcl zcl scl bpcl hicl hibcl vdd vss thicap_gm
+Vpcl pcl refcl dc 0
+Xgmcl pcl refcl zcl scl bpcl hicl hibcl vdd vss thicap_gm
 Xrtricl zcl refcl vccl hicl hibcl vdd vss thicap_rtri
 XCzcl zcl refcl cap_cmim w=25u l=25u m=1
 Xbufcl zcl wcl vdd vss thicap_buf
@@ -54,7 +55,8 @@ Ibch vdd ibch 10u
 Rrefch refsrc refch 100
 Vrch rgch 0 'vdd'
 Rrch rgch rangech 1k
-Xgmch refch refch zch sch bpch hich hibch vdd vss thicap_gm
+Vpch pch refch dc 0
+Xgmch pch refch zch sch bpch hich hibch vdd vss thicap_gm
 Xrtrich zch refch vcch hich hibch vdd vss thicap_rtri
 XCzch zch refch cap_cmim w=25u l=25u m=1
 Xbufch zch wch vdd vss thicap_buf

@@ -112,8 +112,8 @@
     int  side;
 
     range = high;
-    f_low = dut.pole_hz(int'(high)) / 2.0;
-    f_high = dut.pole_hz(int'(high)) * 2.0;
+    f_low = dut.pole_hz(int'(high)) / 3.0;
+    f_high = dut.pole_hz(int'(high)) * 3.0;
     gain_db(f_low, g_low);
     gain_db(f_high, g_high);
     g_low += 3.0103;

@@ -309,7 +309,7 @@ def write_csv(path, header, rows):
 
 
 def parameter_files(run_folder, corners):
-    run_folder = Path(run_folder)
+    run_folder = Path(run_folder).resolve()
     if not run_folder.is_dir():
         raise RecordError(f"run folder {run_folder} is missing")
     files = {corner: run_folder / "spec" / "model" / corner / "thicap.params" for corner in corners}
@@ -321,7 +321,7 @@ def parameter_files(run_folder, corners):
 
 
 def records(arguments):
-    out = Path(arguments.out)
+    out = Path(arguments.out).resolve()
     files = parameter_files(arguments.run, arguments.corners)
     out.mkdir(parents=True, exist_ok=True)
     for name in ("thd_sweep.csv", "largest.csv", "spectrum.csv"):
@@ -422,7 +422,7 @@ def check_job(program, parameter_file, folder, vpp):
 
 
 def check(arguments):
-    out = Path(arguments.out)
+    out = Path(arguments.out).resolve()
     points = transistor_points(arguments.thd_run)
     files = parameter_files(arguments.run, sorted({corner for corner, *_ in points}))
     out.mkdir(parents=True, exist_ok=True)

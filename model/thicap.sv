@@ -31,13 +31,22 @@ module thicap #(
   // I_s is a table over z = -0.25 V to +0.25 V in 10 mV steps, held at its
   // end values beyond, where the detector tails saturate. The clamps on s are
   // left out, so s is good for the small swings of normal operation, not for
-  // overload. g_z, k_g and C_s belong to each range. The model starts from the
+  // overload. The table is static, while the detector mirrors run at tens of
+  // pA and lag at 10 kHz, which this leaves out, so the model's harmonics at
+  // 10 kHz are lower than the transistors'. g_z, k_g and C_s belong to each
+  // range. The model starts from the
   // operating point of its first input sample, with the servo settled.
+  //
+  // A1, A2 and A3 are also given with the input 100 mV above and below ref,
+  // where the servo runs both pairs unbalanced and the gain falls. The cubic
+  // in use is the one at the DC that the servo has taken up, -k_g*s.
 
   // PARAMETERS
   real r_s, r1, c, c_l;
   real a1[2], a2[2], a3[2], w0[2], r_o[2], f_z[2], c_x[2];
   real g_z[2], k_g[2], c_s[2];
+  real a1_p[2], a2_p[2], a3_p[2];         // with the input 100 mV above ref
+  real a1_m[2], a2_m[2], a3_m[2];         // and 100 mV below
   localparam int SERVO_POINTS = 51;
   localparam real SERVO_LOW = -0.25;
   localparam real SERVO_STEP = 0.01;
@@ -51,12 +60,12 @@ module thicap #(
   bit  loaded = 0;
   bit  started = 0;
 
-  function automatic real cubic(input int k, input real x);
-    return a1[k] * x + a2[k] * x * x + a3[k] * x * x * x;
-  endfunction
-
-  function automatic real slope(input int k, input real x);
-    return a1[k] + 2.0 * a2[k] * x + 3.0 * a3[k] * x * x;
+  // Coefficient at an input DC level, on the parabola through its values at
+  // -100, 0 and +100 mV, and held at the end values beyond
+  function automatic real at_level(input real middle, input real plus, input real minus, input real level);
+    real held;
+    held = level > 0.1 ? 0.1 : (level < -0.1 ? -0.1 : level);
+    return middle + (plus - minus) / 0.2 * held + (plus + minus - 2.0 * middle) / 0.02 * held * held;
   endfunction
 
   function automatic real servo_current(input real z);
@@ -73,7 +82,7 @@ module thicap #(
   // PARAMETER FILE
   // One "name value" pair a line; # starts a comment. Every name must be
   // given exactly once, and anything else stops the simulation.
-  localparam int RANGE_NAMES = 10;
+  localparam int RANGE_NAMES = 16;
   localparam int NAMES = 4 + 2 * RANGE_NAMES + SERVO_POINTS;
 
   function automatic string name_of(input int index);
@@ -91,7 +100,13 @@ module thicap #(
         6: return {range_name, "c_x"};
         7: return {range_name, "g_z"};
         8: return {range_name, "k_g"};
-        default: return {range_name, "c_s"};
+        9: return {range_name, "c_s"};
+        10: return {range_name, "a1_p100"};
+        11: return {range_name, "a2_p100"};
+        12: return {range_name, "a3_p100"};
+        13: return {range_name, "a1_m100"};
+        14: return {range_name, "a2_m100"};
+        default: return {range_name, "a3_m100"};
       endcase
     end
     case (index)
@@ -120,7 +135,13 @@ module thicap #(
         6: c_x[k] = value;
         7: g_z[k] = value;
         8: k_g[k] = value;
-        default: c_s[k] = value;
+        9: c_s[k] = value;
+        10: a1_p[k] = value;
+        11: a2_p[k] = value;
+        12: a3_p[k] = value;
+        13: a1_m[k] = value;
+        14: a2_m[k] = value;
+        default: a3_m[k] = value;
       endcase
       return;
     end
@@ -251,7 +272,7 @@ module thicap #(
   // from the z pole outwards.
   always #(STEP_NS) begin
     int  k;
-    real h, r, c_p, x, f0, d, k_z, k_c, w_a, w_b, c_a, c_b, v_new, z;
+    real h, r, c_p, x, f0, d, k_z, k_c, w_a, w_b, c_a, c_b, v_new, z, level, b1, b2, b3;
 
     if (!loaded) $fatal(1, "thicap model: no parameter file was loaded before the first step");
     else begin
@@ -276,8 +297,13 @@ module thicap #(
         v_s += h * servo_current(z) / c_s[k];
         x += k_g[k] * v_s;
 
-        f0 = cubic(k, x);
-        d = slope(k, x);
+        // cubic at the input DC that the servo has taken up
+        level = -k_g[k] * v_s;
+        b1 = at_level(a1[k], a1_p[k], a1_m[k], level);
+        b2 = at_level(a2[k], a2_p[k], a2_m[k], level);
+        b3 = at_level(a3[k], a3_p[k], a3_m[k], level);
+        f0 = b1 * x + b2 * x * x + b3 * x * x * x;
+        d = b1 + 2.0 * b2 * x + 3.0 * b3 * x * x;
         k_z = 1.0 / (2.0 * 3.14159265358979 * f_z[k] * h);
         k_c = r_o[k] * c / h;
 

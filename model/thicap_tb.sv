@@ -71,6 +71,25 @@ module thicap_tb;
                     wrap(phase_plus) * 180.0 / PI, wrap(phase_minus) * 180.0 / PI,
                     wrap(expected) * 180.0 / PI, wrap(expected + PI) * 180.0 / PI));
 
+    // INPUT DC
+    // The model starts with the servo settled on the input's DC, and takes A1
+    // at that level: 4 at +100 mV, 19 at -100 mV, so that 10 kOhm and 10 pF
+    // give poles of 318.310 and 79.577 kHz.
+    dut.load({cases, "/model_dc.params"});
+    input_offset = 0.1;
+    restart();
+    find_pole(0, pole);
+    expected = 1.0 / (2.0 * PI * 10e3 * 50e-12);
+    check("dc_pole_plus", pole / expected > 0.995 && pole / expected < 1.005,
+          $sformatf("%.3f kHz at +100 mV against %.3f kHz", pole / 1e3, expected / 1e3));
+    input_offset = -0.1;
+    restart();
+    find_pole(0, pole);
+    expected = 1.0 / (2.0 * PI * 10e3 * 200e-12);
+    check("dc_pole_minus", pole / expected > 0.995 && pole / expected < 1.005,
+          $sformatf("%.3f kHz at -100 mV against %.3f kHz", pole / 1e3, expected / 1e3));
+    input_offset = 0.0;
+
     // OUTPUT RESISTANCE
     // With r_o in series with C, H = 1/(1 + j*a/(1 + j*b)), a = w*R*C*(1 + A1)
     // and b = w*r_o*C. At 2 MHz and r_o = 100 kOhm this is near the -6 dB

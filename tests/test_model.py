@@ -39,14 +39,15 @@ def simulator(request, tmp_path_factory):
 # SELF-CHECKING TESTBENCH
 # Known RC poles in both ranges, no harmonics without nonlinear terms, the
 # size and phase of HD2 and HD3 for either sign of A2 and A3, the shelf of
-# r_o, the z pole, and the time constant of a linear servo.
+# r_o, the z pole, the cubic at the input DC, and the time constant of a
+# linear servo.
 
 def test_selfcheck(simulator):
     done = subprocess.run([*simulator["thicap_tb"], f"+cases={CASES}"], capture_output=True, text=True, timeout=300)
     print(done.stdout)
     assert done.returncode == 0
     assert "thicap_tb: all checks passed" in done.stdout
-    assert done.stdout.count(": pass") == 12
+    assert done.stdout.count(": pass") == 14
 
 
 # PARAMETER FILES THAT MUST FAIL
@@ -144,7 +145,7 @@ def test_parameter_table_maps_both_ranges(tmp_path):
     assert table["servo.i00"] == 0.0 and table["servo.i50"] == 50.0
     assert table["r1"] == 20e3 and table["c"] == 10e-12 and table["r_s"] == 1e3 and table["c_l"] == 2e-12
     bench.write_parameters(tmp_path / "t.params", table, "tt")
-    assert len([line for line in (tmp_path / "t.params").read_text().splitlines() if not line.startswith("#")]) == 75
+    assert len([line for line in (tmp_path / "t.params").read_text().splitlines() if not line.startswith("#")]) == 87
 
 
 def test_parameter_file_loads_in_model(simulator, tmp_path):
@@ -219,3 +220,31 @@ def test_spice_error_on_stderr_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "run", fake_run)
     with pytest.raises(bench.BenchError):
         bench.spice(template, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", ROOT)
+
+
+@pytest.mark.parametrize("token", ["9.0e3.7", "9000-5", "9e3e-3", "9e", "1e999", "nan", "0x10", "+", "."])
+def test_garbled_number(simulator, tmp_path, token):
+    text = (CASES / "model_rc.params").read_text().replace("r1 9000\n", f"r1 {token}\n")
+    assert f"r1 {token}\n" in text
+    (tmp_path / "number.params").write_text(text)
+    done = subprocess.run([*simulator["thicap_run"], f"+params={tmp_path / 'number.params'}"], capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode != 0
+    assert "line 3" in done.stdout + done.stderr
+
+
+def test_plain_numbers_load(simulator, tmp_path):
+    text = (CASES / "model_rc.params").read_text()
+    for token in ("9000", "9e3", "9.0E+03", "+9000.", ".9e4"):
+        (tmp_path / "number.params").write_text(text.replace("r1 9000\n", f"r1 {token}\n"))
+        done = subprocess.run([*simulator["thicap_run"], f"+params={tmp_path / 'number.params'}", "+mode=none"],
+                              capture_output=True, text=True, timeout=60)
+        assert "unknown +mode=none" in done.stdout + done.stderr, token
+
+
+def test_spice_setting_must_match(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* deck\n.param highrange=0\n.end\n")
+    with pytest.raises(bench.BenchError):
+        bench.spice(template, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", ROOT,
+                    (".param range=0", ".param range=1"), "deck_h")

@@ -280,3 +280,14 @@ def test_transistor_points_refuse_bad_runs(tmp_path):
         records.transistor_points(tmp_path)
     with pytest.raises(RecordError, match="is missing"):
         records.transistor_points(tmp_path / "none")
+
+
+def test_parameter_files_are_absolute(tmp_path, monkeypatch):
+    # the simulators run in their own folders, so a relative run folder must
+    # come back as absolute paths
+    folder = tmp_path / "run" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "thicap.params").write_text("r_s 1000\n")
+    monkeypatch.chdir(tmp_path)
+    files = records.parameter_files("run", ["tt"])
+    assert files["tt"].is_absolute() and files["tt"].is_file()

@@ -10,8 +10,11 @@ RC = {
     "r_s": 1000, "r1": 9000, "c": 10e-12, "c_l": 0,
     "low.a1": 9, "low.a2": 0, "low.a3": 0, "low.w0": 1.65, "low.r_o": 0, "low.f_z": 1e12, "low.c_x": 0,
     "low.g_z": 9, "low.k_g": -1, "low.c_s": 4.5e-12,
+    "low.a1_p100": 9, "low.a2_p100": 0, "low.a3_p100": 0, "low.a1_m100": 9, "low.a2_m100": 0, "low.a3_m100": 0,
     "high.a1": 0.5, "high.a2": 0, "high.a3": 0, "high.w0": 1.65, "high.r_o": 0, "high.f_z": 1e12,
     "high.c_x": 5e-12, "high.g_z": 0.5, "high.k_g": -1, "high.c_s": 4.5e-12,
+    "high.a1_p100": 0.5, "high.a2_p100": 0, "high.a3_p100": 0,
+    "high.a1_m100": 0.5, "high.a2_m100": 0, "high.a3_m100": 0,
     **{f"servo.i{index:02d}": 0 for index in range(51)},
 }
 
@@ -41,6 +44,8 @@ def main(folder):
           {**RC, "low.a3": 1000})
     write(folder / "model_a3_minus.params", ["The known-answer RC with A3 = -1000 /V2 in the low range, " + generator],
           {**RC, "low.a3": -1000})
+    write(folder / "model_dc.params", ["The known-answer RC with A1 = 4 at +100 mV and 19 at -100 mV of input DC, "
+                                       + generator], {**RC, "low.a1_p100": 4, "low.a1_m100": 19})
     write(folder / "model_servo.params", ["The known-answer RC with a linear 10 nS servo, " + generator], SERVO)
     write(folder / "model_missing.params", ["The known-answer RC without high.f_z, " + generator],
           {name: value for name, value in RC.items() if name != "high.f_z"})

@@ -1,0 +1,305 @@
+thicap datasheet
+================
+
+thicap is a first-order RC anti-alias low-pass filter for the front of a shunt current-sense channel on IHP SG13G2, built from sg13_hv devices only. R1 (20 kOhm rppd) feeds the filter node ``out``, and a 10 pF cap_cmim from ``out`` to an inverting buffer is multiplied electronically to C(1 + b), so the pole needs no large capacitor and no trim. The range pin sets b to about 6.4 (100 kHz) or about 0.7 (400 kHz). An offset servo holds the multiplier's node z at ``ref``, so that input DC of up to ±100 mV leaves the pole where it is.
+
+Every figure below names the run that made it and whether it comes from the extracted layout, the schematic or the model:
+
+- extracted: ``signoff run signoff/thicap_layout.toml``, the netlist extracted from the drawn filter;
+- schematic: ``signoff run signoff/thicap.toml``, the leaf schematics with estimated wire loads;
+- model: the ``model`` bench of ``signoff run signoff/thicap.toml``, or ``make records``, the real-number model with its parameters from the leaf cells at the same corner;
+- plots: ``make plots``, the ac bench on the extracted layout at each corner and over temperature.
+
+The corners are tt (27 C, 3.3 V), ss at 3.0 V and ff at 3.6 V, each at -40 C (cold) and 125 C (hot), with the resistors and capacitors at their slow (wcs) or fast (bcs) corner with the transistors. Mismatch rows take 20 fixed seeds at each corner named. Every bench drives ``in`` through 1 kOhm and loads ``out`` with 2 pF.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply vdd
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 125 C
+   * - Reference ``ref``
+     - vdd/2 through 100 Ohm or less; carries the replica's 2 uA and the triode's signal current
+   * - Bias ``ibias``
+     - 10 uA, sunk by the IP
+   * - Source and load
+     - 1 kOhm source, 2 pF load (the PGA input)
+   * - Input DC about ``ref``
+     - -100 to +100 mV (a steady shunt current)
+   * - ``range``
+     - 0 for the low range (100 kHz), vdd for the high range (400 kHz); CMOS input, no pull
+
+At 3.6 V the range inverters and switches see more than the 3.3 V gate-source maximum of the SG13G2 Process Specification (Rev. 1.2), Sections 2.4 and 2.5. The design notes (Gate stress at 3.6 V) list each device.
+
+Performance
+-----------
+
+Each row is held at the five corners. The limit is the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Extracted, worst of five corners
+     - Extracted, 20 seeds
+     - Schematic, tt
+   * - -3 dB frequency, low range
+     - 70 to 135 kHz
+     - 78.0 (ss_cold) to 122.5 kHz (ff_hot)
+     - 93.8 to 98.2 kHz at tt, 76.3 to 125.3 kHz at the outer corners
+     - 96.0 kHz
+   * - -3 dB frequency, high range
+     - 300 to 520 kHz
+     - 320.1 (ss_cold) to 473.0 kHz (ff_hot)
+     - 383.9 to 392.2 kHz at tt, 317.6 to 478.5 kHz at the outer corners
+     - 387.0 kHz
+   * - Passband peaking, low / high range
+     - 1 dB or less
+     - 0.050 dB (ff_cold) / 0 dB
+     -
+     - 0.035 / 0 dB
+   * - Step overshoot, low / high range
+     - 10 % or less
+     - 4.5 % (ff_cold) / 0 %
+     -
+     - 2.6 / 0 %
+   * - THD, 10 kHz, 20 mVpp, low range
+     - -40 dBc or better
+     - -43.5 dBc (ff_cold)
+     -
+     - -48.3 dBc
+   * - Output noise, 1 kHz to 1 MHz, low range, by .noise
+     - 80 uVrms or less
+     - 39.7 uVrms (ss_hot)
+     -
+     - 31.2 uVrms
+   * - Settling to 1 mV after a range change, input at mid-supply
+     - 20 us or less
+     - 1.90 us (ss_hot)
+     -
+     - 1.46 us
+   * - Supply current, low / high range
+     - 0.6 mA or less at tt
+     -
+     -
+     - 0.230 / 0.215 mA
+
+The supply current at the corner that draws most, ff_cold at 3.6 V, is 0.408 mA in the low range (schematic, toggle bench).
+
+The schematic also holds the pole read from 1 mV steps (91.6 kHz at tt against 90 to 110 kHz, and 74.1 to 319.7 kHz at ss_cold against 70 to 135 and 300 to 520 kHz) and the phase margin of the multiplier loop (78.3 deg at ff_cold in the low range; in the high range its loop gain stays below one). The step pole at tt is within 1.8 % of its limit, because the servo adds a slow tail to the step.
+
+Pole against corner and temperature
+-----------------------------------
+
+.. image:: pole.png
+
+Plots run, extracted, with each process corner's supply and passives swept over temperature. The pole rises with temperature, because rppd does (170 ppm/K) and the buffer's gain falls, so it is lowest at ss_cold and highest at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 0 C
+     - 27 C
+     - 85 C
+     - 125 C
+   * - tt, low / high (kHz)
+     - 90.0 / 377.5
+     - 93.6 / 383.6
+     - 95.7 / 386.5
+     - 99.7 / 390.1
+     - 102.0 / 390.9
+   * - ss, low / high (kHz)
+     - 78.0 / 320.1
+     - 80.1 / 323.3
+     - 81.4 / 324.8
+     - 84.1 / 326.3
+     - 85.6 / 326.3
+   * - ff, low / high (kHz)
+     - 105.5 / 450.4
+     - 110.8 / 460.2
+     - 113.9 / 465.0
+     - 119.4 / 471.1
+     - 122.5 / 473.0
+
+Response and stopband shelf
+---------------------------
+
+.. image:: response.png
+
+Plots run, extracted. Above the z pole (1.1 to 1.4 MHz in the low range) the multiplication fades, and the buffer's output resistance of about 2.6 kOhm (leaf-cell .ac at tt) in series with C forms a divider with R1. The response therefore levels off from about 1 MHz to 20 MHz and falls again above, as C's impedance drops under that resistance. The specification sets no stopband row. The sampling rate behind the filter must place its aliases where this attenuation is enough.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Low range, five corners
+     - High range, five corners
+   * - 1 MHz
+     - -15.9 (ff_hot) to -19.9 dB
+     - -7.2 (ff_hot) to -10.1 dB
+   * - 10 MHz
+     - -16.0 (ss_hot) to -19.9 dB
+     - -17.3 (ss_hot) to -20.4 dB
+   * - 100 MHz
+     - -30.0 (ff_hot) to -31.4 dB
+     - -29.9 (ff_hot) to -31.3 dB
+
+Linearity and dynamic range
+---------------------------
+
+.. image:: thd.png
+
+THD of harmonics 2 to 10 against the amplitude of a 10 kHz input. The lines are the model at each corner in both ranges, and the markers the transistors (schematic thd bench at tt and ss_cold, ``make records``). The model takes its cubic from a ±20 mV fit of the leaf cells, so it holds to some 40 mVpp and grows less certain above. Its high-range curves reach -40 dBc only at 0.60 to 1.02 Vpp, far outside the fit, and they are not a rating.
+
+The servo's detectors add distortion at 10 kHz, and the model has their static current but not the lag of their picoamp mirrors. The model is therefore 4.1 to 5.6 dB optimistic at 20 mVpp (thd_gap_low_db of the model bench at the five corners) and 1.2 to 1.9 dB at 64 mVpp. We rate the filter by the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, low range
+     - tt
+     - ss_cold
+     - Worst of five corners
+   * - THD at 20 mVpp, transistors (schematic)
+     - -48.3 dBc
+     - -45.0 dBc
+     - -44.2 dBc (ff_cold); extracted -43.5 dBc
+   * - THD at 20 mVpp, model
+     - -53.9 dBc
+     - -49.9 dBc
+     - -49.3 dBc (ff_cold)
+   * - Largest input at -40 dBc, transistors (schematic check points of ``make records`` at 20 to 111 mVpp, with THD interpolated linearly in dB on log amplitude between the two that bracket -40 dBc)
+     - 44.5 mVpp
+     - 31.5 mVpp
+     - not run at the other corners
+   * - Largest input at -40 dBc, model
+     - 62.5 mVpp
+     - 40.6 mVpp
+     - 40.6 mVpp (ss_cold)
+   * - Integrated noise, 1 kHz to 1 MHz (schematic .noise)
+     - 31.2 uVrms
+     - 26.6 uVrms
+     - 40.0 uVrms (ss_hot)
+   * - Dynamic range, largest input at -40 dBc against that noise, transistors
+     - 54.1 dB
+     - 52.5 dB
+     -
+   * - Dynamic range, model (stretch row model_dynamic_range, 52 dB)
+     - 57.0 dB
+     - 54.7 dB
+     - 54.7 dB (ss_cold)
+
+The THD stretch row (model_thd_low, -46 dBc on the model) prints -49.3 dBc at ff_cold and is met on the model. The transistors reach only -44.2 dBc there, so we do not claim it for the filter. The dynamic range stretch row (52 dB) is met on the model at every corner, and the transistors' estimate at tt and ss_cold also reaches it, by 0.5 dB at ss_cold.
+
+.. image:: spectrum.png
+
+Long spectrum of the model at tt in the low range, 20 mVpp at 10 kHz over 200 periods (``make records``, whole periods, rectangular window): HD2 -56.2 dBc, HD3 -57.4 dBc, HD4 -83.2 dBc, THD -53.7 dBc. The floor near DC is the servo still settling during the record.
+
+Offset servo
+------------
+
+The servo's rows are the project's own, each run from a real state (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Limit
+     - Worst
+     - Status
+   * - Low pole with 100 mV of input DC below and above ``ref``
+     - 70 to 135 kHz
+     - 87.1 to 130.3 kHz
+     - met
+   * - z - ``ref`` at the operating point, 0 and ±100 mV of input DC
+     - ±10 mV
+     - 4.7 mV (ff_hot)
+     - met
+   * - Same over 20 seeds at tt, and at ss_hot and ff_hot
+     - ±10 mV
+     - -7.2 to 4.7 mV, -6.8 to 7.8 mV
+     - met
+   * - Power-up from zero, low range, until z stays within 10 mV
+     - 500 us
+     - 342 us (ss_hot)
+     - met
+   * - Same with ±100 mV of input DC
+     - 500 us
+     - 423 us (ss_hot)
+     - met
+   * - Same, high range, largest z - ``ref`` 0.5 to 2 ms after power-up
+     - 10 mV
+     - 11.9 mV (ss_cold)
+     - missed, open
+   * - Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV
+     - 1000 us
+     - 460 us (ss_hot)
+     - met
+   * - Same, high range, largest z - ``ref`` 1 to 2 ms after release
+     - 10 mV
+     - 37.4 mV (ss_hot)
+     - missed, open
+   * - Supply step of -0.3 V and back with 1 us edges, largest z - ``ref``, low / high range
+     - 20 mV
+     - 30.0 mV (ff_cold) / 6.2 mV
+     - low range out of reach
+   * - Range change with ±40 mV of input DC, until z stays within 10 mV
+     - 20 us
+     - 1.3 us (ff_hot)
+     - met
+   * - Phase margin of the servo loop, low range
+     - 45 deg
+     - 84.7 deg (ff_hot)
+     - met
+
+In the high range the servo's loop gain is b, about 0.7, so it is nine times slower than in the low range and z takes about 2 ms to settle after power-up or an overload. The supply-step row is set by the bench's 2 pF load to ground, which makes ``out`` lag ``ref`` through R1 while the supply moves. z follows that lag with gain b. Three recorded attempts and the analysis show it out of reach with this capacitor and load (design notes, Supply step with a grounded load).
+
+Model
+-----
+
+``model/thicap.sv`` is a timed real-number SystemVerilog model of the filter with its source and load, for the chip's simulations. It runs in Icarus Verilog and in Verilator with identical figures. At each corner its parameters come from the leaf cells (a DC sweep with a cubic fit at 0 and ±100 mV of input DC, an .ac for the z pole, C_x, r_o and the servo node, and a sweep of the servo's current against z) and from the kit's rppd and cap_cmim as drawn. Nothing is taken from the whole filter's response. The model bench then compares the model's -3 dB point with the transistors' (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model against transistors, low / high range
+     - Same, low range, +100 / -100 mV of input DC
+   * - tt
+     - +0.00 / +0.36 %
+     - +0.04 / -0.03 %
+   * - ss_cold
+     - +0.05 / +0.24 %
+     - +0.00 / -0.05 %
+   * - ss_hot
+     - +0.18 / +0.41 %
+     - +0.18 / +0.11 %
+   * - ff_cold
+     - -0.16 / +0.31 %
+     - -0.13 / -0.20 %
+   * - ff_hot
+     - +0.19 / +0.57 %
+     - +0.24 / +0.10 %
+
+The limit of model_pole_low and model_pole_high is ±5 % at every corner. With R1 drawn at half length in the top-level netlist (the planted fault), the filter's pole moves and the model's does not, and model_pole_low reads -44.5 % at ss_cold.
+
+Layout
+------
+
+.. image:: layout.png
+
+The drawn filter is 31,774 um2 (thicap.area_um2, extracted run). It passes the kit's KLayout DRC and LVS, and two of the kit's rules are measured again by our own KLayout scripts (extracted run, bench layout_rules):
+
+- LU.b: no N+ area in the p-well lies over 20 um from a substrate tie. The farthest point is 9.7 um from one.
+- Wide-metal spacing (M1.e, Mn.e, Mn.f, TM2.bR): no violation. The smallest space beside a wide line is 0.25 um on Metal1 (rule 0.22 um) and 0.50 um on Metal2 (rule 0.24 um). No wide line on Metal3 to Metal5 has a neighbour within four times its rule, and there is no TopMetal2.
+
+The area is twice the plan's budget of 15,000 um2, though below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel and the row of small blocks above it take most of the excess.

@@ -18,7 +18,7 @@ An offset servo holds z at `ref`. A steady shunt current puts up to 100 mV of DC
 
 ## Results
 
-Figures are from `signoff run signoff/thicap.toml` (schematic netlists with estimated wire loads) and `signoff run signoff/thicap_layout.toml` (netlist extracted from the drawn filter) on this tree, at the five corners of the specification: tt (27 C, 3.3 V), ss at 3.0 V and ff at 3.6 V, each at -40 C and 125 C, with the passives at their slow and fast corners. Mismatch rows take 20 fixed seeds at each corner named. The model rows are not built.
+The full figures, with the limit of each row and its worst on the extracted layout at the five corners and over mismatch, are in the [datasheet](doc/datasheet.rst). The table below gives the main rows. Figures are from `signoff run signoff/thicap.toml` (schematic netlists with estimated wire loads, and the real-number model) and `signoff run signoff/thicap_layout.toml` (netlist extracted from the drawn filter) on this tree, at the five corners of the specification: tt (27 C, 3.3 V), ss at 3.0 V and ff at 3.6 V, each at -40 C and 125 C, with the passives at their slow and fast corners. Mismatch rows take 20 fixed seeds at each corner named.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, worst |
 |---|---|---|---|---|
@@ -33,10 +33,15 @@ Figures are from `signoff run signoff/thicap.toml` (schematic netlists with esti
 | THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -48.3 dBc | -44.2 dBc (ff_cold) | -43.5 dBc |
 | Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 31.2 uVrms | 40.0 uVrms (ss_hot) | 39.7 uVrms |
 | Settling to 1 mV after a range change | 20 us or less | 1.46 us | 1.88 us (ss_hot) | 1.90 us |
-| Supply current, low / high range | 0.6 mA or less at tt | 0.230 / 0.215 mA | | |
+| Supply current, low / high range | 0.6 mA or less at tt | 0.230 / 0.215 mA | 0.408 mA (ff_cold, low range) | |
 | Phase margin, multiplier loop, low range | 45 deg or more | 84.1 deg | 78.3 deg (ff_cold) | |
 | Phase margin, multiplier loop, high range | 45 deg or more | 180 deg (loop gain below 1) | 180 deg | |
-| Model pole against transistors | within 5 % | not built | | |
+| Model pole against transistors, low / high range | within 5 % | 0.00 / +0.36 % | -0.16 to +0.19 / +0.24 to +0.57 % | |
+| Model THD, 10 kHz, 20 mVpp, low range (stretch) | -46 dBc or better | -53.9 dBc | -49.3 dBc (ff_cold) | |
+| Model dynamic range (stretch) | 52 dB or more | 57.0 dB | 54.7 dB (ss_cold) | |
+| LU.b and wide-metal spacing, own KLayout scripts | no violation | | | none |
+
+The model is 4.1 to 5.6 dB optimistic on THD at 20 mVpp, because it has the servo's static current but not the lag of its picoamp mirrors. The transistors reach -40 dBc at 44.5 mVpp at tt and 31.5 mVpp at ss_cold, for a dynamic range of 54.1 and 52.5 dB. The datasheet gives both.
 
 The project adds rows of its own for the servo, each started from a real state:
 
@@ -50,17 +55,19 @@ The project adds rows of its own for the servo, each started from a real state:
 | Same, high range, largest z - `ref` from 0.5 to 2 ms | 10 mV | 11.9 mV (ss_cold) | missed, pending |
 | Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV | 1000 us | 460 us (ss_hot) | met |
 | Same, high range, largest z - `ref` from 1 to 2 ms after release | 10 mV | 37.4 mV (ss_hot) | missed, pending |
-| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 30.0 mV (ff_cold) / 6.2 mV | low range missed, pending |
+| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 30.0 mV (ff_cold) / 6.2 mV | low range out of reach |
 | Range toggle with ±40 mV of input DC, until z stays within 10 mV | 20 us | 1.3 us (ff_hot) | met |
-| Phase margin of the servo loop, low range | 45 deg | 84.9 deg (ff_hot) | met |
+| Phase margin of the servo loop, low range | 45 deg | 84.7 deg (ff_hot) | met |
 
-Three servo rows miss. In the high range the servo's loop gain is b, about 0.7, so it is about nine times slower than in the low range. The supply-step row is set by the bench's 2 pF load to ground: `out` must be charged through R1 while `ref` moves, and z follows that lag with gain b, about 19 mV at tt before anything else. `doc/design_notes.rst` records the attempts on each, and `signoff/pending` lists them with their figures.
+Three servo rows miss. In the high range the servo's loop gain is b, about 0.7, so it is about nine times slower than in the low range. Attempts to make its speed follow the range broke rows that are met now, and a servo whose up and down paths have equal depth has not been tried, so these rows stay open. The supply-step row is set by the bench's 2 pF load to ground: `out` must be charged through R1 while `ref` moves, and z follows that lag with gain b, about 19 mV at tt before anything else. Three recorded attempts and that analysis show it out of reach (`out_of_reach` in `signoff/thicap.toml`). `signoff/pending` lists all four with their figures.
 
 ![Response over the five corners, extracted](doc/response.png)
 
-The plot is written by `make plots` (ac testbench at each corner, extracted layout). Above about 1 MHz the response levels off between -15 and -18 dB until about 20 MHz, and falls again above. Above the z pole the multiplier fades, and the buffer's output resistance of about 3 kOhm, in series with C, then forms a divider with R1. The ac testbench prints the highest point of this shelf (stopband_low_db from 1 MHz, stopband_high_db from 4 MHz). The specification sets no stopband row, so the shelf gates nothing, but the sampling rate behind the filter must keep its aliases where this attenuation is enough.
+Above about 1 MHz the response levels off between -15 and -20 dB until about 20 MHz, and falls again above. Above the z pole the multiplier fades, and the buffer's output resistance of about 2.6 kOhm, in series with C, then forms a divider with R1. The specification sets no stopband row, so the shelf gates nothing. The datasheet gives it at 1, 10 and 100 MHz, and the sampling rate behind the filter must keep its aliases where this attenuation is enough.
 
-The supply current at the fastest corner (ff_cold, 3.6 V) is 0.408 mA. At 3.6 V the range inverters and switches see more than the 3.3 V gate-source maximum of the SG13G2 Process Specification (Sections 2.4 and 2.5), which `make soa` confirms with the kit's safe-operating-area check on. The supply range is the specification's, so this is stated here and no circuit change is made.
+At 3.6 V the range inverters and switches see more than the 3.3 V gate-source maximum of the SG13G2 Process Specification (Sections 2.4 and 2.5), which `make soa` confirms with the kit's safe-operating-area check on. The supply range is the specification's, so this is stated here and no circuit change is made.
+
+The IP has no clocked logic. The range pin's two inverters are transistors in `thicap_bias`, simulated with the rest of the filter, so there is no logic testbench, OpenROAD flow or logic fault.
 
 ## Layout
 
@@ -73,6 +80,8 @@ The whole filter is drawn by one Magic Tcl entry script, `layout/thicap.tcl`, wh
 - C is two plates of 81.6 by 40.8 um in parallel, because one MIM may not exceed 5625 um2, with its top plate on `out`.
 - R1 is an rppd serpentine of four segments with a dummy at each end.
 - Every group has its guard ring, and every N+ area outside a well lies within 20 um of a substrate tie.
+
+Two of the kit's rules are measured again by our own KLayout scripts on the drawn GDS (`layout/rules/latchup.py` for LU.b and `layout/rules/widespace.py` for the space beside wide metal), as the `layout_rules` bench of the drawn configuration, with rows that allow no violation. The farthest N+ point lies 9.7 um from a substrate tie, and the smallest space beside a wide line is 0.25 um on Metal1.
 
 The area is twice the plan's budget of 15,000 um2, though still below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel and the row of small blocks above it take most of the excess.
 
@@ -99,6 +108,10 @@ The area is twice the plan's budget of 15,000 um2, though still below the 50,700
 
 The leaf cells are xschem schematics in `xschem/`. The top level `netlist/thicap.spice` is hand-written SPICE with R1, C, Cz and the estimated wire loads, which the drawn configuration leaves out.
 
+## Model
+
+`model/thicap.sv` is a timed real-number SystemVerilog model of the filter with its source and load, for the chip's simulations. It solves the node equation of `out` with C, the buffer's output resistance, the multiplier as a cubic behind the z pole, and the servo's static current on its node, and switches all of them with `range`. It runs in Icarus Verilog and in Verilator. Its parameters are read at run time from a file that the `model` bench (`model/bench.py`) writes at each corner from simulations of the leaf cells (`model/leaf.sp`, `model/leaf_dc.sp`) and of the kit's rppd and cap_cmim as drawn (`model/devices.sp`). The bench then compares the model's pole with the whole filter's, and runs the model's THD and dynamic range. `model/thicap_tb.sv` is the model's self-checking testbench, on parameter sets with known answers in `tests/cases/`.
+
 ## Use
 
 ```
@@ -106,12 +119,14 @@ make          # netlist the leaf cells, draw the GDS and print every figure at t
 make test     # the project's own tests, then signoff run on each configuration
 ```
 
-`make crossing` (passives against typical transistors, and fast and hot at 3.0 V), `make soa` (3.6 V with the kit's safe-operating-area check), `make dcsweep` (leaf-cell DC sweep at ss_cold) and `make plots` are runs made by hand. Their results are in `doc/design_notes.rst` and `doc/design_review.rst`. `make corners` and `make mismatch` print every bench at the outer corners, without and with mismatch, while designing.
+`make records` (the model's THD against amplitude in both ranges at every corner, a long spectrum, and the transistors' THD at six amplitudes at tt and ss_cold), `make plots` (the datasheet's plots), `make crossing` (passives against typical transistors, and fast and hot at 3.0 V), `make soa` (3.6 V with the kit's safe-operating-area check) and `make dcsweep` (leaf-cell DC sweep at ss_cold) are runs made by hand. Their results are in the datasheet, `doc/design_notes.rst` and `doc/design_review.rst`. `make corners` and `make mismatch` print every bench at the outer corners, without and with mismatch, while designing.
 
-The project needs these tools: ngspice 45 with OSDI, xschem, Magic, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. On this tree the drawn configuration ends SIGNOFF PASS, and the schematic configuration ends SIGNOFF OPEN, because the model and the servo rows above stand on `signoff/pending`.
+The project needs these tools: ngspice 45 with OSDI, xschem, Magic, Icarus Verilog 13, Verilator 5, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make records` and `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. On this tree the drawn configuration ends SIGNOFF PASS. The schematic configuration ends SIGNOFF OPEN, because the servo rows above stand on `signoff/pending`, and a release run (`signoff run --release`) of it fails on the three high-range servo rows, which are not shown out of reach.
 
 ## Documents
 
+- `doc/datasheet.rst`: every row with its limit and worst figure, linearity, stopband, servo, model agreement and layout.
 - `doc/design_review.rst`: review findings and the test or run that covers each.
 - `doc/design_notes.rst`: failures met while designing, with cause and fix, and the crossing and safe-operating-area runs.
+- `doc/attempts/`: records of the attempts on the servo rows that miss.
 - `signoff/pending`: every row and part that is not met or not built yet.
