@@ -135,7 +135,7 @@ Response and stopband shelf
 
 .. image:: response.png
 
-Plots run, extracted. Above the z pole (1.1 to 1.4 MHz in the low range) the multiplication fades, and the buffer's output resistance of about 2.6 kOhm (leaf-cell .ac at tt) in series with C forms a divider with R1. The response therefore levels off from about 1 MHz to 20 MHz and falls again above, as C's impedance drops under that resistance. The specification sets no stopband row. The sampling rate behind the filter must place its aliases where this attenuation is enough.
+Plots run, extracted. Above the z pole (1.0 to 1.7 MHz in the low range over the corners) the multiplication fades, and the buffer's output resistance (1.7 to 4.5 kOhm, 2.6 kOhm at tt) in series with C forms a divider with R1. Both figures are from the leaf-cell .ac of the model bench. The response therefore levels off from about 1 MHz to 20 MHz and falls again above, as C's impedance drops under that resistance. The specification sets no stopband row. The sampling rate behind the filter must place its aliases where this attenuation is enough.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ Linearity and dynamic range
 
 .. image:: thd.png
 
-THD of harmonics 2 to 10 against the amplitude of a 10 kHz input. The lines are the model at each corner in both ranges, and the markers the transistors (schematic thd bench at tt and ss_cold, ``make records``). The model takes its cubic from a ±20 mV fit of the leaf cells, so it holds to some 40 mVpp and grows less certain above. Its high-range curves reach -40 dBc only at 0.60 to 1.02 Vpp, far outside the fit, and they are not a rating.
+THD of harmonics 2 to 10 against the amplitude of a 10 kHz input. The lines are the model at each corner in both ranges, and the markers the transistors (schematic thd bench at tt and ss_cold), all from ``make records``. The model takes its cubic from a ±20 mV fit of the leaf cells, so it holds to some 40 mVpp and grows less certain above. Its high-range curves reach -40 dBc only at 0.60 to 1.02 Vpp, far outside the fit, and they are not a rating.
 
 The servo's detectors add distortion at 10 kHz, and the model has their static current but not the lag of their picoamp mirrors. The model is therefore 4.1 to 5.6 dB optimistic at 20 mVpp (thd_gap_low_db of the model bench at the five corners) and 1.2 to 1.9 dB at 64 mVpp. We rate the filter by the transistors.
 
@@ -181,8 +181,8 @@ The servo's detectors add distortion at 10 kHz, and the model has their static c
      - 44.5 mVpp
      - 31.5 mVpp
      - not run at the other corners
-   * - Largest input at -40 dBc, model
-     - 62.5 mVpp
+   * - Largest input at -40 dBc, model (model bench)
+     - 62.7 mVpp
      - 40.6 mVpp
      - 40.6 mVpp (ss_cold)
    * - Integrated noise, 1 kHz to 1 MHz (schematic .noise)
@@ -197,6 +197,49 @@ The servo's detectors add distortion at 10 kHz, and the model has their static c
      - 57.0 dB
      - 54.7 dB
      - 54.7 dB (ss_cold)
+
+The check points of ``make records``, transistors (schematic thd bench) against the model at the same corner and amplitude, low range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt, transistors
+     - tt, model
+     - ss_cold, transistors
+     - ss_cold, model
+   * - 20 mVpp
+     - -48.3 dBc
+     - -53.7 dBc
+     - -45.0 dBc
+     - -49.8 dBc
+   * - 30 mVpp
+     - -43.8 dBc
+     - -48.1 dBc
+     - -40.4 dBc
+     - -43.7 dBc
+   * - 40 mVpp
+     - -40.9 dBc
+     - -44.2 dBc
+     - -37.9 dBc
+     - -40.1 dBc
+   * - 50 mVpp
+     - -39.1 dBc
+     - -41.7 dBc
+     - -36.7 dBc
+     - -38.4 dBc
+   * - 64.4 mVpp
+     - -37.9 dBc
+     - -39.9 dBc
+     - -36.5 dBc
+     - -37.7 dBc
+   * - 111.4 mVpp
+     - -39.5 dBc
+     - -40.9 dBc
+     - -39.3 dBc
+     - -40.6 dBc
+
+Both show a hump of HD3 near 50 to 70 mVpp and a dip near 110 mVpp. From about 45 mVpp at tt and 32 mVpp at ss_cold up to at least 111 mVpp the transistors miss -40 dBc, which is why the largest input is rated by the transistors and not by the model.
 
 The THD stretch row (model_thd_low, -46 dBc on the model) prints -49.3 dBc at ff_cold and is met on the model. The transistors reach only -44.2 dBc there, so we do not claim it for the filter. The dynamic range stretch row (52 dB) is met on the model at every corner, and the transistors' estimate at tt and ss_cold also reaches it, by 0.5 dB at ss_cold.
 
@@ -290,7 +333,7 @@ Model
      - +0.19 / +0.57 %
      - +0.24 / +0.10 %
 
-The limit of model_pole_low and model_pole_high is ±5 % at every corner. With R1 drawn at half length in the top-level netlist (the planted fault), the filter's pole moves and the model's does not, and model_pole_low reads -44.5 % at ss_cold.
+The limit of model_pole_low and model_pole_high is ±5 % at every corner. With R1 drawn at half length in the top-level netlist (the planted fault), the filter's pole moves and the model's does not, and model_pole_low reads -44.6 % at ss_cold (faults check of the schematic run).
 
 Layout
 ------

@@ -73,7 +73,7 @@ The first clamps were 0.5 by 2 um. At ff_hot with 100 mV of input DC, s sits abo
 Supply step with a grounded load
 --------------------------------
 
-The supply row holds |z - ``ref``| within 20 mV while vdd steps by 0.3 V in 1 us, with ``ref`` and the input at vdd/2. The bench's 2 pF load returns to ground, so ``out`` must be charged through R1 while ``ref`` moves, and it lags by about (R_s + R1) C_L dV/dt (1 - exp(-1 us/tau)). z follows ``out`` - ``ref`` with gain b, which gives about 19 mV at tt before any other effect. Recorded attempts:
+The supply row holds \|z - ``ref``\| within 20 mV while vdd steps by 0.3 V in 1 us, with ``ref`` and the input at vdd/2. The bench's 2 pF load returns to ground, so ``out`` must be charged through R1 while ``ref`` moves, and it lags by about (R_s + R1) C_L dV/dt (1 - exp(-1 us/tau)). z follows ``out`` - ``ref`` with gain b, which gives about 19 mV at tt before any other effect. Recorded attempts:
 
 - First servo with Cz and Cs returned to ``ref`` (scratch runs): 21.1 mV at tt, 21.6 at ss_cold, 14.9 at ss_hot, 29.1 at ff_cold and 19.4 at ff_hot. The same deck with the load cut to 1 fF gave 4.1 mV at tt, which confirms that the load is the cause.
 - Servo with the auxiliary pair and enlarged detectors (CI): 15.4 to 30.3 mV, worst at ff_cold.
@@ -84,14 +84,14 @@ Cz was moved from vss to ``ref`` as part of the first attempt, because a grounde
 Servo speed in the high range
 -----------------------------
 
-The specification asks for z within 10 mV of ``ref`` 0.5 ms after power-up and 1 ms after an overload, and we hold the high range to it too. There the servo's loop gain is b, about 0.7 against 6.4 in the low range, so its time constant is about nine times longer (2 ms). The power-up ramp leaves s about 20 mV from its final value, and an overload about 150 mV, and both decay that slowly. Since a 1 ms limit cannot be told from a settling time that runs past the transient, the high-range rows take the largest |z - ``ref``| over the interval in which z must already be within 10 mV (0.5 to 2 ms after power-up, 1 to 2 ms after release). Recorded attempts:
+The specification asks for z within 10 mV of ``ref`` 0.5 ms after power-up and 1 ms after an overload, and we hold the high range to it too. There the servo's loop gain is b, about 0.7 against 6.4 in the low range, so its time constant is about nine times longer (2 ms). The power-up ramp leaves s about 20 mV from its final value, and an overload about 150 mV, and both decay that slowly. Since a 1 ms limit cannot be told from a settling time that runs past the transient, the high-range rows take the largest \|z - ``ref``\| over the interval in which z must already be within 10 mV (0.5 to 2 ms after power-up, 1 to 2 ms after release). Recorded attempts:
 
 - Small detector devices: 1334 us to settle at ss_cold after power-up (CI run of that tree).
 - Enlarged detectors: 1270 us at ss_cold (CI run of that tree).
 - Mirror of the transconductor at 16 um length, to cut its systematic offset: 1189 to 1208 us at ss_cold (scratch runs), so the offset was not the cause, and the change was not kept.
 - Detector tails switched with the range, a second stack of eight units per detector turned on by ``hi`` (scratch runs at ss_cold, ss_hot and ff_cold): start-up in the high range fell to 62 to 113 us, but the return to the low range with 40 mV of input DC then took 96 to 159 us against 20 us, and ss_cold stopped with a time step too small at the edge. The tail steps by eight units at once, and the down detector reaches s through two mirrors while the up detector needs one, so the two paths answer at different speeds and the difference lands on s. Not kept.
 - Output mirrors switched with the range, eight more units on each side turned on into s by ``hi`` and ``hi_b`` (scratch runs at the four outer corners): overload recovery in the high range became 0.2 to 0.8 mV at 1 ms, but the switched-off units leak into s at 125 C, which left z 12.4 mV from ``ref`` at ff_hot in the low range, and the return to the low range took 80 to 130 us. Not kept.
-- Present tree, detector ratio 1:120 (CI): |z - ``ref``| from 0.5 to 2 ms after power-up is 7.8 to 11.9 mV (worst ss_cold), and from 1 to 2 ms after an overload 23.5 to 37.4 mV (worst ss_hot).
+- Present tree, detector ratio 1:120 (CI): \|z - ``ref``\| from 0.5 to 2 ms after power-up is 7.8 to 11.9 mV (worst ss_cold), and from 1 to 2 ms after an overload 23.5 to 37.4 mV (worst ss_hot).
 
 The rows stay listed in ``signoff/pending``. A servo whose speed scales with the range needs up and down paths of equal depth, so that a change of their current leaves s alone, and no switched device on s.
 
@@ -161,13 +161,13 @@ The passives at their slow (wcs) and fast (bcs) corners against typical transist
    * - Servo: power-up, low range, and with ±100 mV of input DC
      - 500 us
      - 328 us (tt_wcs_hot) and 487 us (tt_bcs_cold)
-   * - Servo: power-up, high range, |z - ``ref``| from 0.5 to 2 ms
+   * - Servo: power-up, high range, \|z - ``ref``\| from 0.5 to 2 ms
      - 10 mV
      - 12.3 mV (tt_bcs_cold), misses as at the corners
    * - Servo: overload recovery, low range
      - 1000 us
      - 448 us (tt_wcs_hot)
-   * - Servo: overload, high range, |z - ``ref``| from 1 to 2 ms
+   * - Servo: overload, high range, \|z - ``ref``\| from 1 to 2 ms
      - 10 mV
      - 36.9 mV (tt_wcs_hot), misses as at the corners
    * - Servo: supply step, low / high range
@@ -206,7 +206,7 @@ SystemVerilog's int' cast rounds, and the analyser added 0.5 before it, so a win
 Model without the servo
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The first model, as the thicap architecture (Model) writes it, had no servo. At tt it read -56.2 dBc of THD at 20 mVpp against -48.3 dBc from the transistors, and the largest input at -40 dBc came out near 128 mVpp. A transistor run with the servo's gate held still gave -56.3 dBc (scratch run), so the model's static path was right and the servo's detectors add the rest. The servo now is in the model as its static current against z, taken from the leaf cells, on a 4.2 to 5.1 pF node that steers x through the auxiliary pair. That closes part of the gap: the model bench gives thd_gap_low_db of -4.1 to -5.6 dB at the five corners. The rest is the lag of the detector mirrors, which run at tens of pA (design review, MR-1), and the model's THD and dynamic range are therefore optimistic. The datasheet gives the transistors' figures beside them.
+The first model, as the thicap architecture (Model) writes it, had no servo. At tt it read -56.2 dBc of THD at 20 mVpp against -48.3 dBc from the transistors, and the largest input at -40 dBc came out near 128 mVpp. A transistor run with the servo's gate held still gave -56.3 dBc (scratch run), so the model's static path was right and the servo's detectors add the rest. The servo now is in the model as its static current against z, taken from the leaf cells, on a 3.8 to 5.2 pF node (leaf-cell .ac over the corners) that steers x through the auxiliary pair. That closes part of the gap: the model bench gives thd_gap_low_db of -4.1 to -5.6 dB at the five corners. The rest is the lag of the detector mirrors, which run at tens of pA (design review, MR-1), and the model's THD and dynamic range are therefore optimistic. The datasheet gives the transistors' figures beside them.
 
 Input DC and the model's pole
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

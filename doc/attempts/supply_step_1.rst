@@ -1,7 +1,7 @@
 Supply step, attempt 1: first servo with Cz and Cs on ref
 =========================================================
 
-Row ``servo_supply_step_low``: largest |z - ``ref``| through a -0.3 V then +0.3 V supply step with 1 us edges, low range, at most 20 mV.
+Row ``servo_supply_step_low``: largest \|z - ``ref``\| through a -0.3 V then +0.3 V supply step with 1 us edges, low range, at most 20 mV.
 
 Change: the first offset servo, with the z capacitor Cz and the servo capacitor Cs both returned to ``ref`` instead of vss, so that z and s follow ``ref`` through the step. A grounded Cz with R_MOS makes z lag ``ref`` by about R_MOS Cz dV/dt, some 15 mV at tt, and that term is gone.
 

@@ -1,7 +1,7 @@
 Supply step, attempt 2: servo through an auxiliary pair
 =======================================================
 
-Row ``servo_supply_step_low``: largest |z - ``ref``| through a -0.3 V then +0.3 V supply step with 1 us edges, low range, at most 20 mV.
+Row ``servo_supply_step_low``: largest \|z - ``ref``\| through a -0.3 V then +0.3 V supply step with 1 us edges, low range, at most 20 mV.
 
 Change: the servo redesigned to act through an auxiliary PMOS pair of the transconductor's size, with enlarged weak-inversion detectors and Cs on ``ref``. The servo's speed and its own path from the supply changed, the load term of attempt 1 did not.
 

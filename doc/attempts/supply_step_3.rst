@@ -1,7 +1,7 @@
 Supply step, attempt 3: detector ratio 1:120
 ============================================
 
-Row ``servo_supply_step_low``: largest |z - ``ref``| through a -0.3 V then +0.3 V supply step with 1 us edges, low range, at most 20 mV.
+Row ``servo_supply_step_low``: largest \|z - ``ref``\| through a -0.3 V then +0.3 V supply step with 1 us edges, low range, at most 20 mV.
 
 Change: the detectors' ratio raised to 1:120 with tails of 9 to 11 nA, longer clamps on s, the z capacitor returned to ``ref``.
 

@@ -63,7 +63,7 @@ Three servo rows miss. In the high range the servo's loop gain is b, about 0.7, 
 
 ![Response over the five corners, extracted](doc/response.png)
 
-Above about 1 MHz the response levels off between -15 and -20 dB until about 20 MHz, and falls again above. Above the z pole the multiplier fades, and the buffer's output resistance of about 2.6 kOhm, in series with C, then forms a divider with R1. The specification sets no stopband row, so the shelf gates nothing. The datasheet gives it at 1, 10 and 100 MHz, and the sampling rate behind the filter must keep its aliases where this attenuation is enough.
+Above about 1 MHz the response levels off between -15 and -20 dB until about 20 MHz, and falls again above. Above the z pole the multiplier fades, and the buffer's output resistance of about 2.6 kOhm at tt, in series with C, then forms a divider with R1. The specification sets no stopband row, so the shelf gates nothing. The datasheet gives it at 1, 10 and 100 MHz, and the sampling rate behind the filter must keep its aliases where this attenuation is enough.
 
 At 3.6 V the range inverters and switches see more than the 3.3 V gate-source maximum of the SG13G2 Process Specification (Sections 2.4 and 2.5), which `make soa` confirms with the kit's safe-operating-area check on. The supply range is the specification's, so this is stated here and no circuit change is made.
 
