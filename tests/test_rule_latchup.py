@@ -11,13 +11,6 @@ SCRIPT = "latchup.py"
 TOLERANCE_UM = 0.003  # 256-gon and grid snapping
 
 
-@pytest.fixture(scope="module")
-def python():
-    python = runner.klayout_python()
-    runner.write_cases(python)
-    return python
-
-
 def latchup(python, name):
     outcome = runner.measure(python, SCRIPT, runner.CASES / f"{name}.gds")
     assert outcome.code == 0, outcome.stderr

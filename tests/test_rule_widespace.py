@@ -11,13 +11,6 @@ TOLERANCE_UM = 0.0015
 TIERS = ["m1e", "m2e", "m3e", "m4e", "m5e", "m1f", "m2f", "m3f", "m4f", "m5f", "tm2br"]
 
 
-@pytest.fixture(scope="module")
-def python():
-    python = runner.klayout_python()
-    runner.write_cases(python)
-    return python
-
-
 def widespace(python, name):
     outcome = runner.measure(python, SCRIPT, runner.CASES / f"{name}.gds")
     assert outcome.code == 0, outcome.stderr

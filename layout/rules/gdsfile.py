@@ -81,6 +81,19 @@ def um(layout, value):
     return round(value / layout.dbu)
 
 
+def serve(tool, about, measure):
+    """Command line of a rule script: measure(layout, cell) on the GDS that it names."""
+    options = arguments(tool, about)
+
+    def figures():
+        layout, cell = load(options.gds, options.cell)
+        if options.netlist:
+            same_cell(options.netlist, cell.name)
+        return measure(layout, cell)
+
+    run(tool, figures)
+
+
 def run(tool, measure):
     """Print every figure of measure(), or exit non-zero with nothing on stdout."""
     try:

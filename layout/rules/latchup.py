@@ -2,7 +2,7 @@
 import math
 import sys
 
-from gdsfile import arguments, db, flat, load, run, same_cell, um
+from gdsfile import db, flat, serve, um
 
 TOOL = "latchup"
 
@@ -140,15 +140,7 @@ def measure(layout, cell):
 
 
 def main():
-    options = arguments(TOOL, "LU.b: N+ active in the p-well within 20 um of a substrate tie")
-
-    def figures():
-        layout, cell = load(options.gds, options.cell)
-        if options.netlist:
-            same_cell(options.netlist, cell.name)
-        return measure(layout, cell)
-
-    run(TOOL, figures)
+    serve(TOOL, "LU.b: N+ active in the p-well within 20 um of a substrate tie", measure)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import math
 import sys
 from collections import defaultdict
 
-from gdsfile import arguments, db, flat, load, run, same_cell, um
+from gdsfile import db, flat, serve, um
 
 TOOL = "widespace"
 
@@ -127,15 +127,7 @@ def measure(layout, cell):
 
 
 def main():
-    options = arguments(TOOL, "M1.e, Mn.e, Mn.f and TM2.bR: space beside wide metal lines")
-
-    def figures():
-        layout, cell = load(options.gds, options.cell)
-        if options.netlist:
-            same_cell(options.netlist, cell.name)
-        return measure(layout, cell)
-
-    run(TOOL, figures)
+    serve(TOOL, "M1.e, Mn.e, Mn.f and TM2.bR: space beside wide metal lines", measure)
 
 
 if __name__ == "__main__":
