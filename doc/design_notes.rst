@@ -92,6 +92,7 @@ The specification asks for z within 10 mV of ``ref`` 0.5 ms after power-up and 1
 - Detector tails switched with the range, a second stack of eight units per detector turned on by ``hi`` (scratch runs at ss_cold, ss_hot and ff_cold): start-up in the high range fell to 62 to 113 us, but the return to the low range with 40 mV of input DC then took 96 to 159 us against 20 us, and ss_cold stopped with a time step too small at the edge. The tail steps by eight units at once, and the down detector reaches s through two mirrors while the up detector needs one, so the two paths answer at different speeds and the difference lands on s. Not kept.
 - Output mirrors switched with the range, eight more units on each side turned on into s by ``hi`` and ``hi_b`` (scratch runs at the four outer corners): overload recovery in the high range became 0.2 to 0.8 mV at 1 ms, but the switched-off units leak into s at 125 C, which left z 12.4 mV from ``ref`` at ff_hot in the low range, and the return to the low range took 80 to 130 us. Not kept.
 - Present tree, detector ratio 1:120 (CI): \|z - ``ref``\| from 0.5 to 2 ms after power-up is 7.8 to 11.9 mV (worst ss_cold), and from 1 to 2 ms after an overload 23.5 to 37.4 mV (worst ss_hot).
+- Cs cut from 55 by 55 um to 20 by 20 um in a scratch copy, to see what a capacitor switched with the range could give (``signoff sim`` of the startup and overload benches at ss_cold and ss_hot): the overload in the high range fell to 0.9 to 3.9 mV at 1 to 2 ms, but power-up in the high range still left 12.4 mV at ss_hot after 0.5 ms, where z - ``ref`` decayed from -24 to -12 mV with a time constant near 0.3 ms. The smaller Cs alone does not meet the power-up row, and a switch on s would add the leakage of attempt 3, so it was not built.
 
 The rows stay listed in ``signoff/pending``. A servo whose speed scales with the range needs up and down paths of equal depth, so that a change of their current leaves s alone, and no switched device on s.
 
