@@ -6,6 +6,9 @@ Vss vss 0 0
 Vref refsrc 0 'vdd/2'
 
 * LOW RANGE, SERVO CLOSED
+* Each copy holds the multiplier cells wired as in thicap_loop, with the
+* drawn z capacitor (25 by 25 um to ref) and without R1 and C. The closed copy
+* has its servo output on g and finds the servo's operating point.
 Ibcl vdd ibcl 10u
 Rrefcl refsrc refcl 100
 Vrcl rgcl 0 0
@@ -36,6 +39,7 @@ Xbiasl ibl refl rangel bpl vcl hil hibl vdd vss thicap_bias
 Xservol zl refl gl ibl vdd vss thicap_servo
 
 * LOW RANGE, OUTPUT RESISTANCE
+* Iw drives w with 1 A of ac, so v(w) is the buffer's output impedance.
 Ibol vdd ibol 10u
 Rrefol refsrc refol 100
 Vrol rgol 0 0

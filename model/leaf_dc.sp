@@ -13,6 +13,9 @@ Vss vss 0 0
 Vref refsrc 0 'vdd/2'
 
 * SERVO CLOSED
+* Each copy holds the multiplier cells wired as in thicap_loop, with the
+* drawn z capacitor (25 by 25 um to ref) and without R1 and C. The closed copy
+* has its servo output on g and finds the servo's operating point.
 Ibcl vdd ibcl 10u
 Rrefcl refsrc refcl 100
 Vrcl rgcl 0 'vdd*highrange'
