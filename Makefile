@@ -26,6 +26,11 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@! grep -q 'IS MISSING' $@ || { echo "$@: xschem left a symbol out" >&2; rm -f $@; exit 1; }
 
+# The servo is a hand-written subcircuit
+build/thicap_servo.spice: netlist/thicap_servo.spice
+	@mkdir -p build
+	cp $< $@
+
 # Whole filter in one file
 build/thicap.spice: netlist/thicap.spice $(NETLISTS)
 	cat $^ > $@
@@ -48,8 +53,17 @@ build/thicap.gds: $(LAYOUT)
 	cp build/layout/thicap.gds $@
 
 # TYPICAL CORNER
-typical: netlist
-	$(SIGNOFF) sim signoff/thicap.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
+# signoff sim fails on any miss, pending or not, so the rows of these benches
+# are cut down to tt in a configuration of their own and judged by signoff
+# run, which applies signoff/pending and exits 0 when only pending rows miss.
+# A pending row that is met at tt but missed elsewhere fails here as one to
+# remove, because this run sees tt alone.
+typical: netlist build/typical.toml
+	$(SIGNOFF) run build/typical.toml --only spec -v -j $(JOBS) --out build/typical
+
+build/typical.toml: benches/corner_config.py signoff/thicap.toml signoff/thicap.limits.toml Makefile
+	@mkdir -p build
+	$(PYTHON) benches/corner_config.py signoff/thicap.toml --corner tt --bench $(BENCHES) --out $@
 
 # CHECKS
 test: netlist gds unit signoff

@@ -1,4 +1,4 @@
-* thicap ac: pole, peaking and z offset in both ranges, and the low-range pole with 100 mV of input DC
+* thicap ac: pole, peaking, z offset and supply rejection in both ranges, and the low-range pole with 100 mV of input DC
 
 .include netlist/thicap.spice
 
@@ -49,8 +49,34 @@ Clp outp 0 2p
 Rrefp refsrc refp 100
 Xlowp inp outp refp ibp rangep vdd vss thicap
 
+* SUPPLY REJECTION, BOTH RANGES
+* Each copy has a supply of its own that carries the ac signal, and feeds its
+* ibias from it. The input, the range pin and ref are quiet, and ref has a
+* source of its own, so the other copies' ref currents stay out of it.
+Vddsl vddsl 0 dc 'vdd' ac 1
+Vinsl srcsl 0 dc 'vdd/2'
+Rssl srcsl insl 1k
+Ibsl vddsl ibsl 10u
+Vrsl rgsl 0 0
+Rrsl rgsl rangesl 1k
+Clsl outsl 0 2p
+Vrefsl refsrcsl 0 'vdd/2'
+Rrefsl refsrcsl refsl 100
+Xsupl insl outsl refsl ibsl rangesl vddsl vss thicap
+
+Vddsh vddsh 0 dc 'vdd' ac 1
+Vinsh srcsh 0 dc 'vdd/2'
+Rssh srcsh insh 1k
+Ibsh vddsh ibsh 10u
+Vrsh rgsh 0 'vdd'
+Rrsh rgsh rangesh 1k
+Clsh outsh 0 2p
+Vrefsh refsrcsh 0 'vdd/2'
+Rrefsh refsrcsh refsh 100
+Xsuph insh outsh refsh ibsh rangesh vddsh vss thicap
+
 .control
-save outl outh outm outp refl refh refm refp xlow.xloop.z xhigh.xloop.z xlowm.xloop.z xlowp.xloop.z
+save outl outh outm outp refl refh refm refp xlow.xloop.z xhigh.xloop.z xlowm.xloop.z xlowp.xloop.z outsl outsh
 op
 let zoff_low_mv = 1000*(v(xlow.xloop.z)-v(refl))
 let zoff_high_mv = 1000*(v(xhigh.xloop.z)-v(refh))
@@ -102,6 +128,28 @@ let stop_high_1meg_db = g1h
 let stop_high_10meg_db = g10h
 let stop_high_100meg_db = gh[last]
 print stop_low_1meg_db stop_low_10meg_db stop_low_100meg_db stop_high_1meg_db stop_high_10meg_db stop_high_100meg_db
+
+* SUPPLY REJECTION
+* Gain from vdd to out. The sweep starts at 1 kHz, where a measure finds
+* nothing, so the first point is read directly.
+let psl = db(v(outsl))
+let psh = db(v(outsh))
+meas ac p100kl find psl at=100k > /dev/null
+meas ac p1ml find psl at=1meg > /dev/null
+meas ac pwl max psl from=1meg to=100meg > /dev/null
+meas ac p100kh find psh at=100k > /dev/null
+meas ac p1mh find psh at=1meg > /dev/null
+meas ac pwh max psh from=1meg to=100meg > /dev/null
+let psr_low_1k_db = psl[0]
+let psr_low_100k_db = p100kl
+let psr_low_1meg_db = p1ml
+let psr_low_worst_db = pwl
+let psr_high_1k_db = psh[0]
+let psr_high_100k_db = p100kh
+let psr_high_1meg_db = p1mh
+let psr_high_worst_db = pwh
+print psr_low_1k_db psr_low_100k_db psr_low_1meg_db psr_low_worst_db
+print psr_high_1k_db psr_high_100k_db psr_high_1meg_db psr_high_worst_db
 
 * RESPONSE FOR THE DATASHEET PLOT
 let freq = real(frequency)

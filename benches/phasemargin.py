@@ -9,7 +9,8 @@ import numpy as np
 
 from wrtable import read_table as read_wrdata
 
-COLUMNS = ["freq", "tmag_low", "tphase_low", "tmag_high", "tphase_high", "zmag_low", "tmag_servo", "tphase_servo"]
+COLUMNS = ["freq", "tmag_low", "tphase_low", "tmag_high", "tphase_high", "zmag_low", "tmag_servo", "tphase_servo",
+           "tmag_servo_high", "tphase_servo_high"]
 MIN_POINTS = 20
 
 
@@ -72,6 +73,8 @@ def figures(table):
     pm_high, cross_high = phase_margin(table["freq"], table["tmag_high"], table["tphase_high"])
     zpole = corner_above_peak(table["freq"], table["zmag_low"])
     pm_servo, cross_servo = phase_margin(table["freq"], table["tmag_servo"], table["tphase_servo"])
+    pm_servo_high, cross_servo_high = phase_margin(table["freq"], table["tmag_servo_high"],
+                                                   table["tphase_servo_high"])
 
     # A loop that stays below unity has no crossover, so it is printed as 0.
     return {
@@ -82,6 +85,8 @@ def figures(table):
         "zpole_low_mhz": zpole / 1e6,
         "pm_servo_deg": pm_servo,
         "crossover_servo_khz": (cross_servo or 0.0) / 1e3,
+        "pm_servo_high_deg": pm_servo_high,
+        "crossover_servo_high_khz": (cross_servo_high or 0.0) / 1e3,
     }
 
 

@@ -1,4 +1,4 @@
-* thicap stability: multiplier loop opened at the transconductor gate in both ranges, servo loop at the auxiliary pair gate
+* thicap stability: multiplier loop opened at the transconductor gate and servo loop at the auxiliary pair gate, both ranges
 
 .include netlist/thicap.spice
 
@@ -52,8 +52,19 @@ Vts gs ss dc 0 ac 1
 Rrefs refsrc refs 100
 Xservo ins outs outs ss gs refs ibs ranges vdd vss thicap_loop
 
+* SERVO LOOP, HIGH RANGE
+Vinsh srcsh 0 dc 'vdd/2'
+Rssh srcsh insh 1k
+Ibsh vdd ibsh 10u
+Vrsh rgsh 0 'vdd'
+Rrsh rgsh rangesh 1k
+Clsh outsh 0 2p
+Vtsh gsh ssh dc 0 ac 1
+Rrefsh refsrc refsh 100
+Xservoh insh outsh outsh ssh gsh refsh ibsh rangesh vdd vss thicap_loop
+
 .control
-save outl pl xlow.z outh ph ss gs
+save outl pl xlow.z outh ph ss gs ssh gsh
 
 ac dec 100 1 1g
 
@@ -72,11 +83,14 @@ let zmag_low = mag(zlow)
 let tservo = -v(ss)/v(gs)
 let tmag_servo = mag(tservo)
 let tphase_servo = 180/pi*cph(tservo)
+let tservo_high = -v(ssh)/v(gsh)
+let tmag_servo_high = mag(tservo_high)
+let tphase_servo_high = 180/pi*cph(tservo_high)
 
 * HAND-OFF TO PHASEMARGIN.PY
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata loopgain.txt freq tmag_low tphase_low tmag_high tphase_high zmag_low tmag_servo tphase_servo
+wrdata loopgain.txt freq tmag_low tphase_low tmag_high tphase_high zmag_low tmag_servo tphase_servo tmag_servo_high tphase_servo_high
 .endc
 .end

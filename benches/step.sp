@@ -1,4 +1,4 @@
-* thicap step: pole from 1 mV steps and overshoot from 20 mV steps, low range then high range in one run
+* thicap step: pole from 1 mV steps and overshoot from 20 mV steps, low range then high range in one run, and the low-range pole from .ac
 
 .include netlist/thicap.spice
 
@@ -15,7 +15,7 @@ Rref refsrc ref 100
 * then +20 mV and back for the overshoot. The 20 mV steps get 500 us each,
 * because the offset servo adds a tail of about 1 % with a time constant near
 * 120 us, and the peak must be taken against the final value after it.
-Vmid mid 0 'vdd/2'
+Vmid mid 0 dc 'vdd/2' ac 1
 Vstep src mid pwl(0 0
 + 30u 0 30.01u 1m 55u 1m 55.01u 0
 + 80u 0 80.01u 20m 580u 20m 580.01u 0
@@ -123,6 +123,28 @@ end
 if over[2] ge 0 and over[3] ge 0
   let overshoot_high_pct = max(over[2], over[3])
   print overshoot_high_pct
+end
+
+* SMALL-SIGNAL POLE, LOW RANGE
+* The .ac runs at the operating point, where the range pin is still low. The
+* step pole is passed on as a variable, because the tran vectors are out of
+* reach once the ac plot is current.
+let steplow = 0
+if pole[0] gt 0 and pole[1] gt 0
+  let steplow = pole_low_khz
+end
+set steplow = $&steplow
+ac dec 100 1k 10meg
+let gain = mag(v(out))
+let fac = 0
+meas ac fac when gain=0.70710678 > /dev/null
+if fac gt 0
+  let pole_low_ac_khz = fac/1000
+  print pole_low_ac_khz
+  if $steplow gt 0
+    let pole_low_err_pct = 100*($steplow/pole_low_ac_khz - 1)
+    print pole_low_err_pct
+  end
 end
 .endc
 .end

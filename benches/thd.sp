@@ -9,10 +9,12 @@ Vref refsrc 0 'vdd/2'
 Rref refsrc ref 100
 
 * LOW RANGE
-* The input amplitude can be set with --at amp_vpp=VALUE, because the
-* .param that signoff appends after the deck wins.
+* The input amplitude and its DC offset from mid-supply can be set with
+* --at amp_vpp=VALUE or dc_in=VALUE, because the .param that signoff appends
+* after the deck wins.
 .param amp_vpp=20m
-Vin src 0 dc 'vdd/2' sin('vdd/2' 'amp_vpp/2' 10k)
+.param dc_in=0
+Vin src 0 dc 'vdd/2+dc_in' sin('vdd/2+dc_in' 'amp_vpp/2' 10k)
 Rs src in 1k
 Ib vdd ib 10u
 Vr rg 0 0

@@ -1,5 +1,6 @@
 * thicap top level
-* Hand-written. The five leaf cells come from the xschem schematics in xschem/.
+* Hand-written. Four leaf cells come from the xschem schematics in xschem/, the
+* servo from its hand-written subcircuit beside this file.
 
 .subckt thicap in out ref ibias range vdd vss
 Xloop in out out s s ref ibias range vdd vss thicap_loop
@@ -23,14 +24,14 @@ XC1 out w cap_cmim w=81.6u l=40.8u m=1
 XC2 out w cap_cmim w=81.6u l=40.8u m=1
 * z pole near 1.1 MHz at tt (stability bench) for the low-range margin. It returns to ref,
 * so that z follows ref through a supply step.
-XCz z ref cap_cmim w=25u l=25u m=1
+XCz z ref cap_cmim w=30u l=30u m=1
 
 * BLOCKS
 Xgm p ref z g bp hi hi_b vdd vss thicap_gm
 Xrtri z ref vc hi hi_b vdd vss thicap_rtri
 Xbuf z w vdd vss thicap_buf
 Xbias ibias ref range bp vc hi hi_b vdd vss thicap_bias
-Xservo z ref s ibias vdd vss thicap_servo
+Xservo z ref s ibias bp vc hi hi_b vdd vss thicap_servo
 
 * ESTIMATED WIRE LOADS
 * The drawn configuration compares and simulates the layout without them.

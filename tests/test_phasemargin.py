@@ -10,6 +10,8 @@ import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "phasemargin.py"
 FREQ = np.logspace(3, 9, 601)
+HEADER = "frequency freq tmag_low tphase_low tmag_high tphase_high zmag_low tmag_servo tphase_servo " \
+         "tmag_servo_high tphase_servo_high\n"
 
 sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("phasemargin", SCRIPT)
@@ -105,6 +107,8 @@ def test_corner_above_peak():
 def test_script_prints_figures(tmp_path):
     # integrator crossing at 2 kHz with a second pole at 20 kHz: 84.3 degrees
     servo = 1 / (1j * FREQ / 2e3) / (1 + 1j * FREQ / 20e3) * math.hypot(1, 0.1)
+    # crossing at 5 kHz with a second pole at 10 kHz: 63.4 degrees
+    servo_high = 1 / (1j * FREQ / 5e3) / (1 + 1j * FREQ / 10e3) * math.hypot(1, 0.5)
     low_mag, low_phase = bandpass_loop(30.0)
     high_mag, high_phase = bandpass_loop(60.0)
     write_table(tmp_path / "loopgain.txt", {
@@ -115,6 +119,8 @@ def test_script_prints_figures(tmp_path):
         "zmag_low": 6.0 / np.abs(1 + 1j * FREQ / 1.5e6),
         "tmag_servo": np.abs(servo),
         "tphase_servo": np.degrees(np.angle(servo)),
+        "tmag_servo_high": np.abs(servo_high),
+        "tphase_servo_high": np.degrees(np.angle(servo_high)),
     })
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -125,6 +131,8 @@ def test_script_prints_figures(tmp_path):
     assert float(printed["zpole_low_mhz"]) == pytest.approx(1.5, rel=0.01)
     assert float(printed["pm_servo_deg"]) == pytest.approx(84.3, abs=0.5)
     assert float(printed["crossover_servo_khz"]) == pytest.approx(2.0, rel=0.01)
+    assert float(printed["pm_servo_high_deg"]) == pytest.approx(63.4, abs=0.5)
+    assert float(printed["crossover_servo_high_khz"]) == pytest.approx(5.0, rel=0.01)
 
 
 def test_missing_file_fails(tmp_path):
@@ -137,10 +145,9 @@ def test_missing_file_fails(tmp_path):
     "",
     "frequency freq tmag_low\n1e3 1e3 0.5\n",
     "Error: no such vector tlow\n",
-    "frequency freq tmag_low tphase_low tmag_high tphase_high zmag_low tmag_servo tphase_servo\n"
-    + "1e3 1e3 0.5 90 0.1 90 nan 2 -90\n" * 40,
-    "frequency freq tmag_low tphase_low tmag_high tphase_high zmag_low tmag_servo tphase_servo\n"
-    + "1e3 1e3 0.5 90 0.1 90 2\n" * 40,
+    HEADER + "1e3 1e3 0.5 90 0.1 90 nan 2 -90 2 -90\n" * 40,
+    HEADER + "1e3 1e3 0.5 90 0.1 90 2 2 -90\n" * 40,
+    HEADER.replace(" tphase_servo_high", "") + "1e3 1e3 0.5 90 0.1 90 2 2 -90 2\n" * 40,
 ])
 def test_garbled_file_fails(tmp_path, text):
     (tmp_path / "loopgain.txt").write_text(text)

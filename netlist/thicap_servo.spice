@@ -1,0 +1,94 @@
+* thicap offset servo, hand-written
+* The fine pairs sit behind a pre-filter and set the loop gain, steered with
+* the range. The fast pairs see z itself and act only beyond about 0.2 V.
+
+.subckt thicap_servo z ref s ibias bp vc hi hi_b vdd vss
+
+* PRE-FILTER
+* Two triode PMOS on vc, the multiplier's own gate voltage, so that the corner
+* follows the triode over the corners. With Cf the corner is near 7.5 kHz at
+* tt, and the doublet it makes with the loop stays below the band. Bulk on
+* ref, where both ends sit. Longer chains of shorter devices stalled ngspice
+* at power-up on their inner nodes.
+XMf1 z vc f1 ref sg13_hv_pmos w=0.5u l=90u ng=1 m=1
+XMf2 f1 vc zf ref sg13_hv_pmos w=0.5u l=90u ng=1 m=1
+* 30 x 30 um, about 1.9 pF: larger rings at power-up, smaller costs THD
+XCf zf ref cap_cmim w=30u l=30u m=1
+
+* LOCAL BIAS
+* 10 nA from ibias through a long stack, then mirrored to both rails. L = 2 um
+* so that pb and nb come up in microseconds at power-up; 1 um fingers on both
+* types so that narrow-width mismatch does not unbalance up against down.
+XMb1 pb ibias b1 vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
+XMb2 b1 ibias b2 vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
+XMb3 b2 ibias vss vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
+XMbp pb pb vdd vdd sg13_hv_pmos w=9u l=2u ng=9 m=1
+XMbq nb pb vdd vdd sg13_hv_pmos w=9u l=2u ng=9 m=1
+XMbn nb nb vss vss sg13_hv_nmos w=9u l=2u ng=9 m=1
+
+* FINE UP: NMOS pair, zf against ref
+* The zf device is 30 times weaker than the ref device, so at balance only a
+* thirtieth of the tail flows to the mirror, and a rise of zf raises it
+* linearly over about +-100 mV. L = 12 um for matching.
+XMfu du zf tf vss sg13_hv_nmos w=2u l=12u ng=1 m=1
+XMfur vdd ref tf vss sg13_hv_nmos w=60u l=12u ng=30 m=1
+* tail: 3 fingers (about 3.3 nA) in the low range, 24 more steered in by hi
+* in the high range, so the gain rises 9 times, as b falls
+XMtf tf nb vss vss sg13_hv_nmos w=3u l=2u ng=3 m=1
+XMtfh tfh nb vss vss sg13_hv_nmos w=24u l=2u ng=24 m=1
+* steering switches: to the pair in the high range, to vdd in the low range,
+* so that the extra tail never turns off and needs no time to start
+XMtfs tf hi tfh vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMtfd vdd hi_b tfh vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+
+* FINE DOWN: PMOS pair, the mirror image of the up pair, bulk at the source
+XMfd dn zf tg tg sg13_hv_pmos w=2u l=12u ng=1 m=1
+XMfdr vss ref tg tg sg13_hv_pmos w=60u l=12u ng=30 m=1
+XMtg tg pb vdd vdd sg13_hv_pmos w=3u l=2u ng=3 m=1
+XMtgh tgh pb vdd vdd sg13_hv_pmos w=24u l=2u ng=24 m=1
+XMtgs tg hi_b tgh vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XMtgd vss hi tgh vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+
+* FAST UP: on z itself, exponential
+* 10 nA tail from ibias; the 0.5/14 device against a 50/2 reference is off by
+* a factor of 700 at balance, so it stays off until z is about 0.2 V above ref.
+XMtu1 tu ibias tu1 vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
+XMtu2 tu1 ibias tu2 vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
+XMtu3 tu2 ibias vss vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
+XMu du z tu vss sg13_hv_nmos w=0.5u l=14u ng=1 m=1
+XMur vdd ref tu vss sg13_hv_nmos w=50u l=2u ng=5 m=1
+
+* FAST DOWN: the PMOS image, 10 nA from pb
+XMtd td pb vdd vdd sg13_hv_pmos w=9u l=2u ng=9 m=1
+XMd dn z td td sg13_hv_pmos w=0.5u l=14u ng=1 m=1
+XMdr vss ref td td sg13_hv_pmos w=50u l=2u ng=5 m=1
+
+* MIRRORS INTO s
+* 1/8 um: long for matching of the up against the down current
+XMpu1 du du vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+XMpu2 s du vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+XMnd1 dn dn vss vss sg13_hv_nmos w=1u l=8u ng=1 m=1
+XMnd2 s dn vss vss sg13_hv_nmos w=1u l=8u ng=1 m=1
+
+* CLAMPS: diode-connected PMOS each way hold s within about 0.5 V of ref
+XMcu ref ref s s sg13_hv_pmos w=0.5u l=13u ng=1 m=1
+XMcd s s ref ref sg13_hv_pmos w=0.5u l=13u ng=1 m=1
+
+* INTEGRATOR
+* 55 x 55 um cap_cmim, about 4.5 pF: with the pairs' transconductance it sets
+* the servo crossover near 1 to 2 kHz in both ranges
+XCs s ref cap_cmim w=55u l=55u m=1
+
+* CHARGE DUMMY
+* The auxiliary pair's s-side device changes its current 3 times at a range
+* change, and its gate charge with it. This copy, gate on s, steps its current
+* the other way (high in the high range), so the two charges cancel at every
+* corner. It is 1.2 times the size and current: the rest steps s down at the
+* change to the low range by about as much as the transconductor's offset
+* moves there (0.2 to 2.2 mV, hot worst), which the slow low-range loop would
+* otherwise take 100 us to follow.
+XMk vss s tk tk sg13_hv_pmos w=43.2u l=3u ng=4 m=1
+XMk1 tk bp vdd vdd sg13_hv_pmos w=2.4u l=4u ng=1 m=1
+XMk2 sk2 bp vdd vdd sg13_hv_pmos w=4.8u l=4u ng=2 m=1
+XMksw tk hi_b sk2 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+.ends thicap_servo

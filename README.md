@@ -115,7 +115,7 @@ The leaf cells are xschem schematics in `xschem/`. The top level `netlist/thicap
 ## Use
 
 ```
-make          # netlist the leaf cells, draw the GDS and print every figure at tt
+make          # netlist the leaf cells, draw the GDS and judge every row at tt, with signoff/pending applied
 make test     # the project's own tests, then signoff run on each configuration
 ```
 
