@@ -95,131 +95,60 @@ The specification asks for z within 10 mV of ``ref`` 0.5 ms after power-up and 1
 - Cs cut from 55 by 55 um to 20 by 20 um in a scratch copy, to see what a capacitor switched with the range could give (``signoff sim`` of the startup and overload benches at ss_cold and ss_hot): the overload in the high range fell to 0.9 to 3.9 mV at 1 to 2 ms, but power-up in the high range still left 12.4 mV at ss_hot after 0.5 ms, where z - ``ref`` decayed from -24 to -12 mV with a time constant near 0.3 ms. The smaller Cs alone does not meet the power-up row, and a switch on s would add the leakage of attempt 3, so it was not built.
 
 The rows stay listed in ``signoff/pending``. A servo whose speed scales with the range needs up and down paths of equal depth, so that a change of their current leaves s alone, and no switched device on s.
+- Pre-filtered servo with the fine tails steered by the range (below, CI on this tree): the three high-range rows are met, with at most 3.9 mV after power-up and 1.9 mV after an overload. They have left ``signoff/pending``.
 
-Settling figures voided by rounded time
----------------------------------------
+Servo out of the signal
+-----------------------
 
-The servo benches first wrote their waveforms with 7 digits, and near the 20 ns range edge two time points printed alike. ``benches/zsettle.py`` refused the file (time not increasing), so the toggle rows had no value at ff_cold. The benches now write 12 digits.
+The servo with detectors on z itself cost THD, because their exponential law acts on the 10 kHz swing at z (-44.2 dBc at ff_cold, design review RV-1), and in the high range it ran nine times slower than in the low range. The present servo (``netlist/thicap_servo.spice``) splits the detection into two paths that feed the same mirrors into s.
 
-C over the largest MIM
-----------------------
+- Fine path: two linear pairs of ratio 1:30, an NMOS pair for up and a PMOS pair for down, behind a pre-filter of two triode PMOS on ``vc`` and Cf (corner near 7.5 kHz at tt, from a scratch .ac of the filter alone). They set the small-signal loop gain. Their tails are 3 units in the low range, and 33 more units are steered in by ``hi`` in the high range. The extra units are steered to a rail in the low range, never turned off.
+- Fast path: the former exponential pairs, now at ratio 1:700 on unfiltered z, with a knee near 0.2 V. They act only after power-up and overload, where the pre-filter would otherwise slow the loop and make it ring (design review, TR-3).
+- Charge dummy: a copy of the auxiliary pair's s-side device with its gate on s, whose tail steps the other way at a range change.
+- Leakage dummy: a PMOS held off on dn, which balances the up and down paths at 125 C.
 
-The kit allows at most 5625 um2 in one MIM device (MIM.g), and 81.6 by 81.6 um is 6659 um2. C is drawn as two plates of 81.6 by 40.8 um side by side, wired in parallel, and the top-level netlist lists the two halves.
+The failures below were met while it was designed. Scratch runs are ``signoff sim`` runs of the named benches on copies of this tree.
 
-R1 contacts
------------
+Up against down offset from narrow fingers
+------------------------------------------
 
-R1 is drawn as four 19.38 um segments in series, with a dummy at each end. The end contacts of the segments add about 1 %: four segments simulate 20.20 kOhm at tt against 19.98 kOhm for one 77.5 um device. The top-level netlist lists the four segments, so the schematic simulates what is drawn.
+The local bias first mirrored the 10 nA into the NMOS and PMOS tails through devices of different finger widths. Narrow-width effects differ between the two types, so the up and down tails differed by about 10 % and left z 12 mV from ``ref`` at tt (scratch operating point). Every bias and tail device now has 1 um fingers on both types, and the offset is below 2 mV at the five corners.
 
-Pins that met in the routing channel
-------------------------------------
+Tail switched off at a range change
+-----------------------------------
 
-The first top-level layout placed the upper row without regard to the lower row's pins. Two Metal2 risers of ``out`` ended 0.04 um apart in the channel and broke M2.b (KLayout DRC of the top level). Each upper block now moves right in 0.5 um steps until none of its risers comes within 1 um of a lower riser whose span it shares, including risers of the same net.
+Turning the extra tail units off in the low range made their drain node float, and ngspice stopped with a time step too small at the range edge (scratch run at tt). The extra units are now steered to ``vdd`` (NMOS tail) or ``vss`` (PMOS tail), so they keep running and their drains stay defined.
 
-Generator widths
-----------------
+Gate charge of the auxiliary pair at a range change
+---------------------------------------------------
 
-Magic's IHP transistor generator takes w as the width of one finger, while the netlists give the total width. The block scripts pass w/nf, and LVS of each block confirms the totals.
+The auxiliary pair's tail steps 3 times at a range change, and the gate charge of its s-side device with it. Without compensation s jumped by 5 to 9 mV (scratch rangedc runs at ss_cold, tt and ff_hot), which the slow low-range loop then took about 100 us to remove. A 2.6 by 2.6 um capacitor from ``hi`` to s cancelled it at tt, but the charge rises with temperature, and at ff_hot the return to the low range with 40 mV of input DC took 78 to 105 us against 20 us. The charge dummy carries the same charge the other way at every corner. With the dummy at 1.0 times the device the jump of s fell to 0.1 mV, but z still went 13 mV from ``ref`` at ff_hot, because the transconductor's offset moves by 0.2 to 2.2 mV (referred to s) between the ranges, most at the hot corners. A dummy 1.17 times as large left at most 8.2 mV after 20 us (ff_hot), and 1.25 times 7.1 mV (ss_cold), in scratch runs at the five corners, and we first chose 1.2. The offset fixes below (Offset at 125 C) also removed most of that shift, and 1.2 then left z about 10 mV above ``ref`` after the change at every corner and 44 us to settle at ff_cold. An exact copy leaves at most 5.3 mV after 20 us (scratch runs at the five corners), so the dummy is now an exact copy.
 
-Crossings outside the locked corners
-------------------------------------
+Overshoot after power-up
+------------------------
 
-The passives at their slow (wcs) and fast (bcs) corners against typical transistors, at -40 C and 125 C with 3.3 V, and fast transistors at 125 C with 3.0 V, were run once with every bench (``make crossing``, configuration ``benches/crossing.toml``, schematic netlists of this tree). Worst figures:
+With Cf at 37 by 37 um (corner near 5 kHz) z rose 10.2 mV past ``ref`` about 500 us after power-up at ss_cold, just outside the 10 mV band, so servo_startup_low read 521 us. The same run without the charge dummy gave 9.9 mV, so the pre-filter's lag was the cause. Cf at 30 by 30 um gives 7.5 mV and costs 0.3 dB of THD at ff_cold (-54.15 against -54.44 dBc), and 26 by 26 um gave 6.4 mV but -52.3 dBc (scratch runs).
 
-.. list-table::
-   :header-rows: 1
+Pre-filter chain that stalled ngspice
+-------------------------------------
 
-   * - Figure
-     - Limit
-     - Worst at a crossing
-   * - -3 dB frequency, low range
-     - 70 to 135 kHz
-     - 75.6 kHz (tt_wcs_cold), 124.0 kHz (tt_bcs_hot)
-   * - -3 dB frequency, high range
-     - 300 to 520 kHz
-     - 319.3 kHz (tt_wcs_cold), 469.8 kHz (tt_bcs_hot)
-   * - Same, low range, ±100 mV of input DC
-     - 70 to 135 kHz
-     - 84.6 kHz (tt_wcs_cold), 130.9 kHz (tt_bcs_hot)
-   * - Pole from a transient, low and high range
-     - 70 to 135 and 300 to 520 kHz
-     - 72.7 and 318.2 kHz (tt_wcs_cold), 122.7 and 472.8 kHz (tt_bcs_hot)
-   * - THD, 10 kHz, 20 mVpp, low range
-     - -40 dBc
-     - -43.8 dBc (tt_wcs_cold)
-   * - Noise, 1 kHz to 1 MHz, low range
-     - 80 uVrms
-     - 39.5 uVrms (tt_wcs_hot)
-   * - Peaking and overshoot
-     - 1 dB and 10 %
-     - 0.044 dB and 4.3 % (tt_wcs_cold)
-   * - Settling after a toggle
-     - 20 us
-     - 1.85 us (tt_wcs_hot)
-   * - Phase margin, multiplier and servo loops
-     - 45 deg
-     - 79.5 deg (tt_bcs_cold) and 84.6 deg (tt_bcs_hot)
-   * - Servo: power-up, low range, and with ±100 mV of input DC
-     - 500 us
-     - 328 us (tt_wcs_hot) and 487 us (tt_bcs_cold)
-   * - Servo: power-up, high range, \|z - ``ref``\| from 0.5 to 2 ms
-     - 10 mV
-     - 12.3 mV (tt_bcs_cold), misses as at the corners
-   * - Servo: overload recovery, low range
-     - 1000 us
-     - 448 us (tt_wcs_hot)
-   * - Servo: overload, high range, \|z - ``ref``\| from 1 to 2 ms
-     - 10 mV
-     - 36.9 mV (tt_wcs_hot), misses as at the corners
-   * - Servo: supply step, low / high range
-     - 20 mV
-     - 26.7 mV (tt_bcs_cold), misses as at the corners / 5.8 mV
-   * - Servo: toggle with ±40 mV of input DC
-     - 20 us
-     - 0.99 us (ff_hot_3v0)
+The pre-filter was first four triode PMOS of 45 um. Their inner nodes carry almost no capacitance, and at tt and ff_cold the start-up bench stopped with a time step too small on one of them during the supply ramp (scratch run of every bench at the five corners). Two devices of 90 um ran there, but the review found the rangedc bench stopping at the range edges at ss_cold and ff_cold (design review, PR-1). A single device of 180 um has no inner node, and every bench runs at the five corners.
 
-Nothing misses at a crossing that does not also miss at a locked corner, so no crossing is added as a row. The thinnest margin is the power-up with 100 mV of input DC at tt_bcs_cold, 487 us against 500 us.
+Offset at 125 C
+---------------
 
-Gate stress at 3.6 V
---------------------
+The first cut of this servo left z 3.5 mV below ``ref`` at ff_hot, and 20 seeds there reached -11.4 mV against the 10 mV of zoffset_low_mismatch_hot (scratch run of the ac bench over the row's seeds, and design review PR-2). Operating points at ff_hot with a current probe on every drain of du, dn and s gave the cause. The NMOS pairs' standing currents rise faster with temperature than the PMOS pairs' (fast pairs 23.9 against 17.2 pA, fine pairs 117.0 against 113.8 pA), and the down PMOS, whose drains sit 1.4 V below their gates, add 12.6 pA of gate-induced drain leakage into dn (4.3 pA into s from the up mirror). At tt the paths agree within 1 pA.
 
-The filter was run at 3.6 V with the kit's safe-operating-area check on (``make soa``, configuration ``benches/soa.toml``: toggle and start-up benches at tt and at ff_cold, SWSOA = 1). The sg13_hv model cards warn above 3.0 V on gate-source, gate-drain, gate-bulk and drain-source, and above 1.6 V on the bulk junctions. ngspice prints the warnings without a time, and the operating-point iterations print values of several volts that no converged solution reaches, so we read the converged operating point at 3.6 V and compared each kind of warning with the SG13G2 Process Specification (Rev. 1.2), Sections 2.4 and 2.5 (HV-NMOS and HV-PMOS):
+- Tail and bias devices of 6 um instead of 2 um cut sigma from 3.5 to 3.0 mV (20 seeds at ff_hot, scratch run). Mirrors of 12 um instead of 8 um cut it to 2.6 mV, but the lower pole of the mirror nodes made power-up at ss_cold take 643 us and THD at ff_cold fall to -52.6 dBc, so the mirrors stay at 8 um.
+- A fast pair 28 um long halves its standing current and brought ff_hot to -2.9 mV (scratch operating point). Not kept, because the leakage dummy does more.
+- A PMOS held off with its gate on ``ref`` and its drain and source on dn adds gate-induced drain leakage that grows with temperature as the imbalance does. With 2 um it gives -0.03, 0.31 and 0.81 mV at tt, ss_hot and ff_hot (scratch operating points). Its leakage is the PDK model's, so the offset at 125 C follows that model. A 1 um dummy on s instead moved ff_hot the wrong way, to -5.3 mV.
 
-- Gate oxide. The process specification allows VGS up to 3.3 V at 27 C for the HV devices. The range inverters (Ip1, In1, Ip2, In2) swing their gates rail to rail, so one device of each sees 3.6 V. The range switches Msw and Mswa (gate on ``hi`` at 0 V, well on vdd) and the finger switches Mon and Moff (gate on ``hi`` or ``hi_b`` at 3.6 V, bulk on vss) see 3.6 V from gate to bulk, and Mon 3.04 V from gate to source in the high range. These warnings are real: the supply range is the specification's, so no circuit change is made, and the stress is stated in the README.
-- Drain-source. Up to 3.6 V, where the process specification gives a drain-source breakdown of at least 5.3 V (BVDSSNHV045, BVDSSPHV04). Not a real stress.
-- Bulk junctions. Up to 3.6 V against a card limit of 1.6 V, where the process specification gives a junction breakdown of 12 V (BVNPWhv, BVPNWhv). Not a real stress.
+Equal loop gain in both ranges
+------------------------------
 
-Model
------
+With 24 steered units the fine gain rose 9 times and the loop 7.6 times, because the fast pairs' share does not scale with the range. The servo then crossed over at 1.38 kHz in the low range and 0.99 kHz in the high range at tt (design review, PR-7). With 33 units it crosses at 1.36 and 1.27 kHz (CI).
 
-The real-number model (``model/thicap.sv``) takes its parameters at each corner from the leaf cells and the kit's devices (``model/leaf.sp``, ``model/leaf_dc.sp``, ``model/devices.sp``). The failures below were met while it was built. Figures marked model bench come from ``signoff sim signoff/thicap.toml model`` at the five corners on this tree.
+Power-up over mismatch at ss_hot
+--------------------------------
 
-Ringing of the fast states
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first step used the trapezoidal rule for all three states. With r_o = 0 and the z pole far above the step rate, as in the testbench's plain RC, a range change left an undamped alternation of one step, which read -64.5 dBc of THD on a linear filter. The z pole and the r_o*C corner now take backward Euler, which damps them at any step. The main pole keeps the trapezoidal rule, and the poles at tt moved by less than 0.1 %.
-
-One sample too many
-~~~~~~~~~~~~~~~~~~~
-
-SystemVerilog's int' cast rounds, and the analyser added 0.5 before it, so a window of 10,000 steps took 10,001. Every harmonic then read about 1.2e-7 V of leakage, which is -88 dBc on a linear filter. The window now rounds once.
-
-Model without the servo
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The first model, as the thicap architecture (Model) writes it, had no servo. At tt it read -56.2 dBc of THD at 20 mVpp against -48.3 dBc from the transistors, and the largest input at -40 dBc came out near 128 mVpp. A transistor run with the servo's gate held still gave -56.3 dBc (scratch run), so the model's static path was right and the servo's detectors add the rest. The servo now is in the model as its static current against z, taken from the leaf cells, on a 3.8 to 5.2 pF node (leaf-cell .ac over the corners) that steers x through the auxiliary pair. That closes part of the gap: the model bench gives thd_gap_low_db of -4.1 to -5.6 dB at the five corners. The rest is the lag of the detector mirrors, which run at tens of pA (design review, MR-1), and the model's THD and dynamic range are therefore optimistic. The datasheet gives the transistors' figures beside them.
-
-Input DC and the model's pole
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With 100 mV of input DC the model's low pole read 7.8 % under the transistors at tt, because the cubic was taken at balance (design review, MR-2). The cubic is now fitted with the input 100 mV above and below ``ref`` as well. That fit at first ran in the same deck as the other leaf runs, and at ss_cold its high-range sweep fell back to a transient operating point at every step and ran past the bench's 10 minutes. It is now a deck of its own, run once a range, with an operating point before each sweep and a 0.5 mV grid: 2 to 3 s at ss_cold. The model bench gives pole_err_low_dcp100_pct and pole_err_low_dcm100_pct within ±0.25 %.
-
-Icarus and strings
-~~~~~~~~~~~~~~~~~~
-
-Icarus Verilog 13 compared a byte of a string with a one-character literal wrongly, crashed on a queue of strings in an automatic task, and would not take an array element as the first argument of $sscanf. Verilator returned -1, not 2, from a $sscanf whose third conversion met the end of the line. The parameter loader therefore splits each line by character codes into a fixed array and checks each value token itself, and both simulators give identical figures (simulators_worst_ratio = 0 at every corner).
-
-R1 ring metal
--------------
-
-Our own wide-metal script (``layout/rules/widespace.py``) found four 0.2 um slots in Metal1 around R1, where M1.e asks for 0.22 um beside a line wider than 0.3 um. The Metal1 that ``layout/passives.tcl`` drew over the guard ring sat 0.2 um outside the rppd generator's own 0.16 um ring metal, over runs of 6.6 to 19.5 um. The kit's KLayout DRC of the drawn filter passed with them in place. Each slot lies inside one merged polygon, between the two ring metals and the dummy straps that join them. The ring metal now reaches inwards over the generator's, and the script gives no violation, with 0.25 um as the smallest Metal1 space beside a wide line.
+Power-up over 10 seeds at ss_hot takes 405 to 557 us in the low range and 402 to 656 us with -100 mV of input DC (scratch run on this tree), against the 500 us that the rows hold at the five corners without mismatch. The approach to ``ref`` ends on the small-signal loop, whose crossover is 0.90 kHz at ss_hot against 1.36 kHz at tt and 1.92 kHz at ff_cold. The fine tails are a fixed current of about 3 to 3.7 nA over the corners, while the pairs' gm falls with temperature. A tail that rises with absolute temperature would hold the crossover and is the next step. It is listed as a note in ``signoff/pending``.

@@ -7,7 +7,7 @@ Vref refsrc 0 'vdd/2'
 
 * LOW RANGE, SERVO CLOSED
 * Each copy holds the multiplier cells wired as in thicap_loop, with the
-* drawn z capacitor (25 by 25 um to ref) and without R1 and C. The closed copy
+* drawn z capacitor (30 by 30 um to ref) and without R1 and C. The closed copy
 * has its servo output on g and finds the servo's operating point.
 Ibcl vdd ibcl 10u
 Rrefcl refsrc refcl 100
@@ -16,10 +16,10 @@ Rrcl rgcl rangecl 1k
 Vpcl pcl refcl dc 0
 Xgmcl pcl refcl zcl scl bpcl hicl hibcl vdd vss thicap_gm
 Xrtricl zcl refcl vccl hicl hibcl vdd vss thicap_rtri
-XCzcl zcl refcl cap_cmim w=25u l=25u m=1
+XCzcl zcl refcl cap_cmim w=30u l=30u m=1
 Xbufcl zcl wcl vdd vss thicap_buf
 Xbiascl ibcl refcl rangecl bpcl vccl hicl hibcl vdd vss thicap_bias
-Xservocl zcl refcl scl ibcl vdd vss thicap_servo
+Xservocl zcl refcl scl ibcl bpcl vccl hicl hibcl vdd vss thicap_servo
 
 * LOW RANGE, SERVO HELD
 * Cw is the estimated wire load of out and p that the schematic carries, so
@@ -33,10 +33,10 @@ Vgl gl 0 dc 0
 Xgml pl refl zl gl bpl hil hibl vdd vss thicap_gm
 Cwl pl vss 80f
 Xrtril zl refl vcl hil hibl vdd vss thicap_rtri
-XCzl zl refl cap_cmim w=25u l=25u m=1
+XCzl zl refl cap_cmim w=30u l=30u m=1
 Xbufl zl wl vdd vss thicap_buf
 Xbiasl ibl refl rangel bpl vcl hil hibl vdd vss thicap_bias
-Xservol zl refl gl ibl vdd vss thicap_servo
+Xservol zl refl gl ibl bpl vcl hil hibl vdd vss thicap_servo
 
 * LOW RANGE, OUTPUT RESISTANCE
 * Iw drives w with 1 A of ac, so v(w) is the buffer's output impedance.
@@ -49,10 +49,10 @@ Vgol gol 0 dc 0
 Xgmol pol refol zol gol bpol hiol hibol vdd vss thicap_gm
 Iwol 0 wol dc 0 ac 1
 Xrtriol zol refol vcol hiol hibol vdd vss thicap_rtri
-XCzol zol refol cap_cmim w=25u l=25u m=1
+XCzol zol refol cap_cmim w=30u l=30u m=1
 Xbufol zol wol vdd vss thicap_buf
 Xbiasol ibol refol rangeol bpol vcol hiol hibol vdd vss thicap_bias
-Xservool zol refol gol ibol vdd vss thicap_servo
+Xservool zol refol gol ibol bpol vcol hiol hibol vdd vss thicap_servo
 
 * HIGH RANGE, SERVO CLOSED
 Ibch vdd ibch 10u
@@ -62,10 +62,10 @@ Rrch rgch rangech 1k
 Vpch pch refch dc 0
 Xgmch pch refch zch sch bpch hich hibch vdd vss thicap_gm
 Xrtrich zch refch vcch hich hibch vdd vss thicap_rtri
-XCzch zch refch cap_cmim w=25u l=25u m=1
+XCzch zch refch cap_cmim w=30u l=30u m=1
 Xbufch zch wch vdd vss thicap_buf
 Xbiasch ibch refch rangech bpch vcch hich hibch vdd vss thicap_bias
-Xservoch zch refch sch ibch vdd vss thicap_servo
+Xservoch zch refch sch ibch bpch vcch hich hibch vdd vss thicap_servo
 
 * HIGH RANGE, SERVO HELD
 Ibh vdd ibh 10u
@@ -77,10 +77,10 @@ Vgh gh 0 dc 0
 Xgmh ph refh zh gh bph hih hibh vdd vss thicap_gm
 Cwh ph vss 80f
 Xrtrih zh refh vch hih hibh vdd vss thicap_rtri
-XCzh zh refh cap_cmim w=25u l=25u m=1
+XCzh zh refh cap_cmim w=30u l=30u m=1
 Xbufh zh wh vdd vss thicap_buf
 Xbiash ibh refh rangeh bph vch hih hibh vdd vss thicap_bias
-Xservoh zh refh gh ibh vdd vss thicap_servo
+Xservoh zh refh gh ibh bph vch hih hibh vdd vss thicap_servo
 
 * HIGH RANGE, OUTPUT RESISTANCE
 Iboh vdd iboh 10u
@@ -92,10 +92,10 @@ Vgoh goh 0 dc 0
 Xgmoh poh refoh zoh goh bpoh hioh hiboh vdd vss thicap_gm
 Iwoh 0 woh dc 0 ac 1
 Xrtrioh zoh refoh vcoh hioh hiboh vdd vss thicap_rtri
-XCzoh zoh refoh cap_cmim w=25u l=25u m=1
+XCzoh zoh refoh cap_cmim w=30u l=30u m=1
 Xbufoh zoh woh vdd vss thicap_buf
 Xbiasoh iboh refoh rangeoh bpoh vcoh hioh hiboh vdd vss thicap_bias
-Xservooh zoh refoh goh iboh vdd vss thicap_servo
+Xservooh zoh refoh goh iboh bpoh vcoh hioh hiboh vdd vss thicap_servo
 
 .control
 save all

@@ -14,19 +14,33 @@ Vref refsrc 0 'vdd/2'
 
 * SERVO CLOSED
 * Each copy holds the multiplier cells wired as in thicap_loop, with the
-* drawn z capacitor (25 by 25 um to ref) and without R1 and C. The closed copy
-* has its servo output on g and finds the servo's operating point.
+* drawn z capacitor (30 by 30 um to ref) and without R1 and C. The closed
+* copies have their servo output on g and find the servo's operating point,
+* one at each level of input DC. Moving one copy from +100 to -100 mV between
+* operating points failed to converge with the pre-filtered servo.
 Ibcl vdd ibcl 10u
 Rrefcl refsrc refcl 100
 Vrcl rgcl 0 'vdd*highrange'
 Rrcl rgcl rangecl 1k
-Vpcl pcl refcl dc 0
+Vpcl pcl refcl dc 0.1
 Xgmcl pcl refcl zcl scl bpcl hicl hibcl vdd vss thicap_gm
 Xrtricl zcl refcl vccl hicl hibcl vdd vss thicap_rtri
-XCzcl zcl refcl cap_cmim w=25u l=25u m=1
+XCzcl zcl refcl cap_cmim w=30u l=30u m=1
 Xbufcl zcl wcl vdd vss thicap_buf
 Xbiascl ibcl refcl rangecl bpcl vccl hicl hibcl vdd vss thicap_bias
-Xservocl zcl refcl scl ibcl vdd vss thicap_servo
+Xservocl zcl refcl scl ibcl bpcl vccl hicl hibcl vdd vss thicap_servo
+
+Ibcm vdd ibcm 10u
+Rrefcm refsrc refcm 100
+Vrcm rgcm 0 'vdd*highrange'
+Rrcm rgcm rangecm 1k
+Vpcm pcm refcm dc -0.1
+Xgmcm pcm refcm zcm scm bpcm hicm hibcm vdd vss thicap_gm
+Xrtricm zcm refcm vccm hicm hibcm vdd vss thicap_rtri
+XCzcm zcm refcm cap_cmim w=30u l=30u m=1
+Xbufcm zcm wcm vdd vss thicap_buf
+Xbiascm ibcm refcm rangecm bpcm vccm hicm hibcm vdd vss thicap_bias
+Xservocm zcm refcm scm ibcm bpcm vccm hicm hibcm vdd vss thicap_servo
 
 * SERVO HELD
 * Cw is the estimated wire load of out and p that the schematic carries, so
@@ -40,10 +54,10 @@ Vgl gl 0 dc 0
 Xgml pl refl zl gl bpl hil hibl vdd vss thicap_gm
 Cwl pl vss 80f
 Xrtril zl refl vcl hil hibl vdd vss thicap_rtri
-XCzl zl refl cap_cmim w=25u l=25u m=1
+XCzl zl refl cap_cmim w=30u l=30u m=1
 Xbufl zl wl vdd vss thicap_buf
 Xbiasl ibl refl rangel bpl vcl hil hibl vdd vss thicap_bias
-Xservol zl refl gl ibl vdd vss thicap_servo
+Xservol zl refl gl ibl bpl vcl hil hibl vdd vss thicap_servo
 
 .control
 save all
@@ -52,17 +66,28 @@ save all
 * With 100 mV on the input either way, the servo sets g so that z sits at
 * ref again, and both pairs then run unbalanced. The held copy takes that g
 * and its cubic is fitted about the level, as about 0 in the other leaf deck.
+op
+let settled_plus = abs(v(zcl) - v(refcl)) lt 0.2
+let settled_minus = abs(v(zcm) - v(refcm)) lt 0.2
+let gate_plus = v(scl)
+let gate_minus = v(scm)
+set settled_plus = "$&settled_plus"
+set settled_minus = "$&settled_minus"
+set gate_plus = "$&gate_plus"
+set gate_minus = "$&gate_minus"
 foreach level 0.1 -0.1
-  alter vpcl dc = $level
-  op
-  let ok = 0
-  let ok = abs(v(zcl) - v(refcl)) lt 0.2
-  if ok eq 0
+  if $level gt 0
+    set settled = $settled_plus
+    set gate = $gate_plus
+  else
+    set settled = $settled_minus
+    set gate = $gate_minus
+  end
+  if $settled eq 0
     echo leaf_error = servo did not settle z with input DC $level
     quit 1
   end
-  let gate = v(scl)
-  alter vgl dc = $&gate
+  alter vgl dc = $gate
   op
   let start = $level - 20m
   let stop = $level + 20m

@@ -5,37 +5,39 @@
 .subckt thicap_servo z ref s ibias bp vc hi hi_b vdd vss
 
 * PRE-FILTER
-* Two triode PMOS on vc, the multiplier's own gate voltage, so that the corner
+* A triode PMOS on vc, the multiplier's own gate voltage, so that the corner
 * follows the triode over the corners. With Cf the corner is near 7.5 kHz at
-* tt, and the doublet it makes with the loop stays below the band. Bulk on
-* ref, where both ends sit. Longer chains of shorter devices stalled ngspice
-* at power-up on their inner nodes.
-XMf1 z vc f1 ref sg13_hv_pmos w=0.5u l=90u ng=1 m=1
-XMf2 f1 vc zf ref sg13_hv_pmos w=0.5u l=90u ng=1 m=1
+* tt. Bulk on ref, where both ends sit. One long device, because a chain of
+* shorter ones left inner nodes on which ngspice stalled at power-up and at
+* range changes.
+XMf1 z vc zf ref sg13_hv_pmos w=0.5u l=180u ng=1 m=1
 * 30 x 30 um, about 1.9 pF: larger rings at power-up, smaller costs THD
 XCf zf ref cap_cmim w=30u l=30u m=1
 
 * LOCAL BIAS
-* 10 nA from ibias through a long stack, then mirrored to both rails. L = 2 um
-* so that pb and nb come up in microseconds at power-up; 1 um fingers on both
-* types so that narrow-width mismatch does not unbalance up against down.
+* 10 nA from ibias through a long stack, then mirrored to both rails. The tail
+* mismatch is the servo's offset, so every tail and bias device is 6 um long
+* with 1 um fingers on both types, which also keeps narrow-width effects from
+* unbalancing up against down.
 XMb1 pb ibias b1 vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
 XMb2 b1 ibias b2 vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
 XMb3 b2 ibias vss vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1
-XMbp pb pb vdd vdd sg13_hv_pmos w=9u l=2u ng=9 m=1
-XMbq nb pb vdd vdd sg13_hv_pmos w=9u l=2u ng=9 m=1
-XMbn nb nb vss vss sg13_hv_nmos w=9u l=2u ng=9 m=1
+XMbp pb pb vdd vdd sg13_hv_pmos w=9u l=6u ng=9 m=1
+XMbq nb pb vdd vdd sg13_hv_pmos w=9u l=6u ng=9 m=1
+XMbn nb nb vss vss sg13_hv_nmos w=9u l=6u ng=9 m=1
 
 * FINE UP: NMOS pair, zf against ref
 * The zf device is 30 times weaker than the ref device, so at balance only a
-* thirtieth of the tail flows to the mirror, and a rise of zf raises it
-* linearly over about +-100 mV. L = 12 um for matching.
+* thirtieth of the tail flows to the mirror. Its current grows exponentially
+* with zf until the whole tail flows, about 100 mV up, so large errors are
+* limited by the tail. L = 12 um for matching.
 XMfu du zf tf vss sg13_hv_nmos w=2u l=12u ng=1 m=1
 XMfur vdd ref tf vss sg13_hv_nmos w=60u l=12u ng=30 m=1
-* tail: 3 fingers (about 3.3 nA) in the low range, 24 more steered in by hi
-* in the high range, so the gain rises 9 times, as b falls
-XMtf tf nb vss vss sg13_hv_nmos w=3u l=2u ng=3 m=1
-XMtfh tfh nb vss vss sg13_hv_nmos w=24u l=2u ng=24 m=1
+* tail: 3 fingers (about 3.3 nA) in the low range, 33 more steered in by hi
+* in the high range. The fine gain rises 12 times, the fast pairs' share does
+* not, and the servo crosses over at nearly the same frequency in both ranges.
+XMtf tf nb vss vss sg13_hv_nmos w=3u l=6u ng=3 m=1
+XMtfh tfh nb vss vss sg13_hv_nmos w=33u l=6u ng=33 m=1
 * steering switches: to the pair in the high range, to vdd in the low range,
 * so that the extra tail never turns off and needs no time to start
 XMtfs tf hi tfh vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
@@ -44,8 +46,8 @@ XMtfd vdd hi_b tfh vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * FINE DOWN: PMOS pair, the mirror image of the up pair, bulk at the source
 XMfd dn zf tg tg sg13_hv_pmos w=2u l=12u ng=1 m=1
 XMfdr vss ref tg tg sg13_hv_pmos w=60u l=12u ng=30 m=1
-XMtg tg pb vdd vdd sg13_hv_pmos w=3u l=2u ng=3 m=1
-XMtgh tgh pb vdd vdd sg13_hv_pmos w=24u l=2u ng=24 m=1
+XMtg tg pb vdd vdd sg13_hv_pmos w=3u l=6u ng=3 m=1
+XMtgh tgh pb vdd vdd sg13_hv_pmos w=33u l=6u ng=33 m=1
 XMtgs tg hi_b tgh vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMtgd vss hi tgh vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 
@@ -59,7 +61,7 @@ XMu du z tu vss sg13_hv_nmos w=0.5u l=14u ng=1 m=1
 XMur vdd ref tu vss sg13_hv_nmos w=50u l=2u ng=5 m=1
 
 * FAST DOWN: the PMOS image, 10 nA from pb
-XMtd td pb vdd vdd sg13_hv_pmos w=9u l=2u ng=9 m=1
+XMtd td pb vdd vdd sg13_hv_pmos w=9u l=6u ng=9 m=1
 XMd dn z td td sg13_hv_pmos w=0.5u l=14u ng=1 m=1
 XMdr vss ref td td sg13_hv_pmos w=50u l=2u ng=5 m=1
 
@@ -82,13 +84,17 @@ XCs s ref cap_cmim w=55u l=55u m=1
 * CHARGE DUMMY
 * The auxiliary pair's s-side device changes its current 3 times at a range
 * change, and its gate charge with it. This copy, gate on s, steps its current
-* the other way (high in the high range), so the two charges cancel at every
-* corner. It is 1.2 times the size and current: the rest steps s down at the
-* change to the low range by about as much as the transconductor's offset
-* moves there (0.2 to 2.2 mV, hot worst), which the slow low-range loop would
-* otherwise take 100 us to follow.
-XMk vss s tk tk sg13_hv_pmos w=43.2u l=3u ng=4 m=1
-XMk1 tk bp vdd vdd sg13_hv_pmos w=2.4u l=4u ng=1 m=1
-XMk2 sk2 bp vdd vdd sg13_hv_pmos w=4.8u l=4u ng=2 m=1
+* the other way (high in the high range), so the two charges cancel.
+XMk vss s tk tk sg13_hv_pmos w=36u l=3u ng=4 m=1
+XMk1 tk bp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
+XMk2 sk2 bp vdd vdd sg13_hv_pmos w=4u l=4u ng=2 m=1
 XMksw tk hi_b sk2 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+
+* LEAKAGE DUMMY
+* Held off, gate on ref above its drain and source on dn. At 125 C the NMOS
+* pairs' standing currents outgrow the PMOS pairs', and z would sit 3.5 mV
+* below ref at ff_hot. This device's gate-induced drain leakage into dn grows
+* with temperature too and balances them. It is the PDK model's figure, so
+* the offset at 125 C follows that model.
+XMgd dn ref dn ref sg13_hv_pmos w=2u l=1u ng=1 m=1
 .ends thicap_servo

@@ -2,7 +2,7 @@
 
 thicap is a two-range anti-alias filter for the front of a shunt current-sense channel on IHP SG13G2, built from sg13_hv devices only. It is a first-order RC low-pass: R1 (20 kOhm rppd) feeds the filter node `out`, which drives the PGA, and the only capacitor on that node is a 10 pF cap_cmim whose bottom plate is driven by an inverting buffer. The buffer follows node z, where a transconductor turns the filter node voltage into a current and a triode PMOS turns it back into a voltage. The capacitor then carries (1 + b) times the node voltage, so the node sees C(1 + b). The range pin sets b to about 6.4 (100 kHz pole) or about 0.7 (400 kHz pole) by switching the transconductor's tail current and a second triode finger. The pole is untrimmed.
 
-An offset servo holds z at `ref`. A steady shunt current puts up to 100 mV of DC on the input, and without the servo that DC, like the transconductor's offset, would move z and with it the triode's conductance and the pole. The servo integrates z - `ref` and steers an auxiliary pair inside the transconductor. That pair has the size and the range-switched tail of the main pair, so a given input DC needs the same correction in both ranges and a range change leaves z where it was.
+An offset servo holds z at `ref`. A steady shunt current puts up to 100 mV of DC on the input, and without the servo that DC, like the transconductor's offset, would move z and with it the triode's conductance and the pole. The servo integrates z - `ref` and steers an auxiliary pair inside the transconductor. That pair has the size and the range-switched tail of the main pair, so a given input DC needs the same correction in both ranges and a range change leaves z where it was. The pairs that set the servo's loop gain sit behind a pre-filter near 7.5 kHz, so they see little of the signal at z, and their tails are steered with the range so that the servo crosses over near 1 kHz in both ranges. Exponential pairs on z itself take over only when z is about 0.2 V off, after power-up or an overload.
 
 ```
             R1 20k rppd
@@ -104,9 +104,9 @@ The area is twice the plan's budget of 15,000 um2, though still below the 50,700
 | thicap_rtri | Triode PMOS from z to `ref` (well on z), and a short second finger switched break-before-make between vc and `ref` |
 | thicap_buf | Common-source NMOS with a diode-connected PMOS load, gain -1 |
 | thicap_bias | ibias diode and mirrors, the bp line, the diode-connected replica in its own ref-tied well, the capacitor on vc, and the two inverters that make hi and hi_b |
-| thicap_servo | Two weak-inversion detector pairs of ratio 1:120 into the 4.5 pF integrator Cs (to `ref`), and two long diode clamps on its output s |
+| thicap_servo | Pre-filter (triode PMOS on vc, 1.9 pF), fine pairs of ratio 1:30 with tails steered by the range, fast pairs of ratio 1:700 on z, mirrors into the 4.5 pF integrator Cs (to `ref`), two long diode clamps on s, a charge dummy of the auxiliary pair's device and a leakage dummy on the down mirror |
 
-The leaf cells are xschem schematics in `xschem/`. The top level `netlist/thicap.spice` is hand-written SPICE with R1, C, Cz and the estimated wire loads, which the drawn configuration leaves out.
+Four leaf cells are xschem schematics in `xschem/`, and the servo is a hand-written subcircuit, `netlist/thicap_servo.spice`. The top level `netlist/thicap.spice` is hand-written SPICE with R1, C, Cz and the estimated wire loads, which the drawn configuration leaves out.
 
 ## Model
 
