@@ -8,8 +8,9 @@ namespace eval passives {
     variable cmain_l 40.8
     variable cmain_count 2
 
-    variable cz_size 25.0        ;# z pole near 1.3 MHz at tt
+    variable cz_size 30.0        ;# z pole near 1.1 MHz at tt
     variable cvc_size 25.0       ;# about 1 pF on vc, many times the finger gate
+    variable cf_size 30.0        ;# servo pre-filter Cf, about 1.9 pF
     variable cs_size 55.0        ;# servo integrator Cs, 4.5 pF
 
     # R1, 20 kOhm as straight segments in series (77.5 um in all)
@@ -151,20 +152,20 @@ proc thicap_cmain {} {
     return [passives::finish $cell [list out $x_out w $x_w]]
 }
 
-# CZ, CVC AND CS
+# CZ, CVC, CF AND CS
 
 proc thicap_csmall {} {
     set cell thicap_csmall
     passives::open_cell $cell
 
     # PLATES
-    # One row with the top edges aligned. Metal5 fills the gaps, so the three
+    # One row with the top edges aligned. Metal5 fills the gaps, so the four
     # bottom plates form the shared ref plate.
     set plates {}
     set x 0.0
     set height 0.0
-    foreach {name size} [list Cz $passives::cz_size Cvc $passives::cvc_size \
-                             Cs $passives::cs_size] {
+    foreach {name size} [list Cvc $passives::cvc_size Cz $passives::cz_size \
+                             Cf $passives::cf_size Cs $passives::cs_size] {
         lassign [passives::device $name $x 0 cap_cmim w $size l $size \
                      wmax $size lmax $size] x0 y0 x1 y1
         lappend plates $name $x [expr {$x1 - $x0}] [expr {$y1 - $y0}]
@@ -188,7 +189,7 @@ proc thicap_csmall {} {
 
     # TOP PLATES
     set pins {}
-    foreach {name left plate_width plate_height} $plates net {z vc s} {
+    foreach {name left plate_width plate_height} $plates net {vc z zf s} {
         set x_pin [passives::snap [expr {$left + $plate_width / 2.0}]]
         passives::rect m6 [expr {$x_pin - 1.32}] [expr {$height - $plate_height / 2.0}] \
             [expr {$x_pin + 1.32}] [expr {$via_top + 0.32}]

@@ -18,18 +18,19 @@ namespace eval top {
 
     # Nets by track, from the bottom row up. Ports first, so they sit at the
     # channel's lower edge next to the passives.
-    variable nets {in out w vss z s vc ref hi hi_b bp vdd ibias range}
+    variable nets {in out w vss zf z s vc ref hi hi_b bp vdd ibias range}
     variable ports {in out ref ibias range vdd vss}
 
     # Blocks by row, left to right. The capacitors lie over the lower row,
     # because their plates use only Metal5 and TopMetal1 and the blocks under
-    # them only Metal1 and Metal2. The servo sits under the ref plate of the
+    # them only Metal1 to Metal4. The servo sits under the ref plate of the
     # small capacitors, which shields its picoamp node s. The upper row is
     # turned upside down so that its pins face the channel too.
     variable lower {thicap_gmlay thicap_servo_lay thicap_r1}
     variable plates {thicap_cmain thicap_csmall}
     variable upper {thicap_tri thicap_buffer thicap_biasgen}
     variable plate_clear 2.0     ;# riser to a capacitor's via stack, which is wider than its pin
+    variable plate_rise 1.0      ;# block top to the via stacks of a capacitor over it
 }
 
 proc top::snap {value} {
@@ -52,6 +53,7 @@ proc top::block_info {cell} {
         error "$cell: lower-left corner at ($llx, $lly)"
     }
     set pins {}
+    set pin_bottom $ury
     set unit 0.01
     set file [open $cell.mag]
     foreach line [split [read $file] \n] {
@@ -61,13 +63,14 @@ proc top::block_info {cell} {
         if {[lindex $line 0] in {rlabel flabel} && [lindex $line 1] eq "metal2"} {
             lassign [lrange $line 2 5] x0 y0 x1 y1
             lappend pins [lindex $line end] [expr {$unit * ($x0 + $x1) / 2.0}]
+            set pin_bottom [expr {min($pin_bottom, $unit * $y0)}]
         }
     }
     close $file
     if {[llength $pins] == 0} {
         error "$cell: no Metal2 pin labels"
     }
-    return [dict create width $urx height $ury pins $pins]
+    return [dict create width $urx height $ury pins $pins pin_bottom $pin_bottom]
 }
 
 proc top::width_of {net} {
@@ -134,6 +137,7 @@ proc top::draw {} {
     variable plates
     variable upper
     variable plate_clear
+    variable plate_rise
     variable via_half
 
     # BLOCKS
@@ -153,11 +157,49 @@ proc top::draw {} {
     file delete -force thicap.mag
     load thicap
 
-    # CHANNEL
+    # PLACEMENT
+    # Each pin is kept as {net x y_end cell}, where y_end is the block edge
+    # that it leaves from. The lower row is packed from the left.
+    set stubs {}
+    set x 0.0
     set lower_height 0
-    foreach cell [concat $lower $plates] {
-        set lower_height [expr {max($lower_height, [dict get $info $cell height])}]
+    foreach cell $lower {
+        box values [snap $x]um 0um [snap $x]um 0um
+        getcell $cell
+        set height [dict get $info $cell height]
+        set lower_height [expr {max($lower_height, $height)}]
+        foreach {net px} [dict get $info $cell pins] {
+            lappend stubs [list $net [expr {$x + $px}] $height $cell]
+        }
+        dict set spans $cell [list $x [expr {$x + [dict get $info $cell width]}] $height]
+        set x [expr {$x + [dict get $info $cell width] + $gap}]
     }
+
+    # The capacitors go over the lower row from the left, each moved right in
+    # steps until its risers keep clear of every riser below it. A capacitor
+    # is raised where a block under it reaches its via stacks.
+    set x 0.0
+    foreach cell $plates {
+        set width [dict get $info $cell width]
+        set x [slide $cell $x [dict get $info $cell pins] [list near $stubs $plate_clear]]
+        set y 0.0
+        dict for {under span} $spans {
+            lassign $span left right height
+            if {$left < $x + $width && $x < $right} {
+                set y [expr {max($y, $height + $plate_rise - [dict get $info $cell pin_bottom])}]
+            }
+        }
+        box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+        getcell $cell
+        set top [expr {[snap $y] + [dict get $info $cell height]}]
+        set lower_height [expr {max($lower_height, $top)}]
+        foreach {net px} [dict get $info $cell pins] {
+            lappend stubs [list $net [expr {$x + $px}] $top $cell]
+        }
+        set x [expr {$x + $width + $gap}]
+    }
+
+    # CHANNEL
     set y $lower_height
     set track {}
     foreach net $nets {
@@ -171,35 +213,6 @@ proc top::draw {} {
         set y [expr {$y + $width}]
     }
     set upper_edge [expr {$y + $margin}]
-
-    # PLACEMENT
-    # Each pin is kept as {net x y_end cell}, where y_end is the block edge
-    # that it leaves from. The lower row is packed from the left.
-    set stubs {}
-    set x 0.0
-    foreach cell $lower {
-        box values [snap $x]um 0um [snap $x]um 0um
-        getcell $cell
-        set height [dict get $info $cell height]
-        foreach {net px} [dict get $info $cell pins] {
-            lappend stubs [list $net [expr {$x + $px}] $height $cell]
-        }
-        set x [expr {$x + [dict get $info $cell width] + $gap}]
-    }
-
-    # The capacitors go over the lower row from the left, each moved right in
-    # steps until its risers keep clear of every riser below it.
-    set x 0.0
-    foreach cell $plates {
-        set height [dict get $info $cell height]
-        set x [slide $cell $x [dict get $info $cell pins] [list near $stubs $plate_clear]]
-        box values [snap $x]um 0um [snap $x]um 0um
-        getcell $cell
-        foreach {net px} [dict get $info $cell pins] {
-            lappend stubs [list $net [expr {$x + $px}] $height $cell]
-        }
-        set x [expr {$x + [dict get $info $cell width] + $gap}]
-    }
 
     # The upper row is turned upside down, so that its top edge lies on the
     # channel. Each of its blocks moves right, in steps, until none of its
