@@ -116,6 +116,14 @@ def read_table(path):
     return rows
 
 
+def sweep_points(rows):
+    """(z, current) pairs of the servo sweep in rising z. The deck sweeps downwards."""
+    points = [(z, current) for _, z, current in rows]
+    if len(points) > 1 and points[0][0] > points[-1][0]:
+        points.reverse()
+    return points
+
+
 def resample(points, grid):
     """Linear interpolation of (x, y) points, x rising, onto the grid, which they must span."""
     xs = [x for x, _ in points]
@@ -239,7 +247,7 @@ def main():
                        (".param highrange=0", f".param highrange={level}"), f"leaf_dc_{suffix}")
         leaf.update({f"{name}_{suffix}": value for name, value in levels.items()})
     leaf = require(leaf, [f"{name}_{suffix}" for name in LEAF for suffix in "lh"], "the leaf decks")
-    servo = resample([(z, current) for _, z, current in read_table(folder / "servo_current.txt")], SERVO_GRID)
+    servo = resample(sweep_points(read_table(folder / "servo_current.txt")), SERVO_GRID)
     passives = require(spice(MODEL / "devices.sp", folder, header, netlist, root), ["r1_ohm", "c_farad"], "devices.sp")
     table = parameters(leaf, passives, servo)
     parameter_file = folder / "thicap.params"

@@ -184,8 +184,10 @@ end
 * SERVO CURRENT AGAINST Z
 * The servo's output is held at the closed-loop gate voltage while x moves z
 * over +-0.3 V or more. The current that it pushes into s is the current in
-* the gate source. The table goes to a file for the bench to resample.
-dc Vxl -60m 60m 1m
+* the gate source. The table goes to a file for the bench to resample. The
+* sweep runs downwards, because at ff_cold the operating point at -60 mV,
+* taken first, did not converge.
+dc Vxl 60m -60m -1m
 let zdev = v(zl) - v(refl)
 let current = i(vgl)
 set wr_singlescale

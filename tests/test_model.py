@@ -170,6 +170,14 @@ def test_servo_table_resampling():
         bench.resample([(-0.3, 0.0), (0.3, 0.0), (0.29, 0.0)], bench.SERVO_GRID)   # z turns back
 
 
+def test_servo_sweep_either_direction():
+    rising = [(0, -0.3, -0.6), (1, 0.05, 0.1), (2, 0.3, 0.6)]
+    falling = list(reversed(rising))
+    assert bench.sweep_points(falling) == bench.sweep_points(rising) == [(-0.3, -0.6), (0.05, 0.1), (0.3, 0.6)]
+    with pytest.raises(bench.BenchError):
+        bench.resample(bench.sweep_points([(0, 0.3, 0.0), (1, -0.3, 0.0), (2, -0.29, 0.0)]), bench.SERVO_GRID)
+
+
 def test_read_table(tmp_path):
     path = tmp_path / "servo_current.txt"
     path.write_text(" v-sweep zdev current\n-0.06 -0.33 -9.8e-09\n0.06 0.32 9.6e-09\n")
