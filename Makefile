@@ -114,7 +114,9 @@ CHECK_VPP := 20m,30m,40m,50m,64.43263m,111.4274m
 records: netlist
 	$(SIGNOFF) sim signoff/thicap.toml model --samples 0 -j $(JOBS) --out build/records_model
 	$(PYTHON) model/records.py records build/records_model
-	$(SIGNOFF) sim signoff/thicap.toml thd --corner tt,ss_cold --samples 0 -j $(JOBS) \
+	# The THD rows miss at the larger amplitudes on purpose, so signoff sim exits
+	# non-zero here; records.py check then fails on any run without a figure.
+	-$(SIGNOFF) sim signoff/thicap.toml thd --corner tt,ss_cold --samples 0 -j $(JOBS) \
 	  --at amp_vpp=$(CHECK_VPP) --out build/records_thd
 	$(PYTHON) model/records.py check build/records_model build/records_thd
 	$(PYTHON) doc/plot_thd.py build/records/thd_sweep.csv doc/thd.png build/records/check.csv

@@ -102,7 +102,7 @@ Servo out of the signal
 
 The servo with detectors on z itself cost THD, because their exponential law acts on the 10 kHz swing at z (-44.2 dBc at ff_cold, design review RV-1), and in the high range it ran nine times slower than in the low range. The present servo (``netlist/thicap_servo.spice``) splits the detection into two paths that feed the same mirrors into s.
 
-- Fine path: two linear pairs of ratio 1:30, an NMOS pair for up and a PMOS pair for down, behind a pre-filter of two triode PMOS on ``vc`` and Cf (corner near 7.5 kHz at tt, from a scratch .ac of the filter alone). They set the small-signal loop gain. Their tails are 3 units in the low range, and 33 more units are steered in by ``hi`` in the high range. The extra units are steered to a rail in the low range, never turned off.
+- Fine path: two pairs of ratio 1:30, an NMOS pair for up and a PMOS pair for down, behind a pre-filter of three triode PMOS on ``vc`` and Cf (corner near 7.5 kHz at tt, from a scratch .ac of the filter alone). They set the small-signal loop gain. Their tails are 3 units in the low range, and 33 more units are steered in by ``hi`` in the high range. The extra units are steered to a rail in the low range, never turned off.
 - Fast path: the former exponential pairs, now at ratio 1:700 on unfiltered z, with a knee near 0.2 V. They act only after power-up and overload, where the pre-filter would otherwise slow the loop and make it ring (design review, TR-3).
 - Charge dummy: a copy of the auxiliary pair's s-side device with its gate on s, whose tail steps the other way at a range change.
 - Leakage dummy: a PMOS held off on dn, which balances the up and down paths at 125 C.
@@ -132,7 +132,7 @@ With Cf at 37 by 37 um (corner near 5 kHz) z rose 10.2 mV past ``ref`` about 500
 Pre-filter chain that stalled ngspice
 -------------------------------------
 
-The pre-filter was first four triode PMOS of 45 um. Their inner nodes carry almost no capacitance, and at tt and ff_cold the start-up bench stopped with a time step too small on one of them during the supply ramp (scratch run of every bench at the five corners). Two devices of 90 um ran there, but the review found the rangedc bench stopping at the range edges at ss_cold and ff_cold (design review, PR-1). A single device of 180 um has no inner node, and every bench runs at the five corners.
+The pre-filter was first four triode PMOS of 45 um. Their inner nodes carry almost no capacitance, and at tt and ff_cold the start-up bench stopped with a time step too small on one of them during the supply ramp (scratch run of every bench at the five corners). Two devices of 90 um ran there, but the review found the rangedc bench stopping at the range edges at ss_cold and ff_cold (design review, PR-1). A single device of 180 um and three of 60 um both ran the start-up and rangedc benches at the five corners (scratch runs). A 180 um device does not fit the servo block, so the pre-filter is three devices of 60 um.
 
 Offset at 125 C
 ---------------

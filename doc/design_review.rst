@@ -245,7 +245,7 @@ The servo that replaced the exponential detectors (fine pairs behind a pre-filte
    * - PR-1
      - The rangedc bench stopped with a time step too small at ss_cold (50.004 us, the rising range edge) and at ff_cold (250.014 us, the falling edge), twice in the same place. The reviewer's own toggle and overload decks stopped at range edges at ss_cold and ff_hot too.
      - the toggle rows have no value at two corners
-     - The pre-filter was two triode PMOS of 90 um in series. A single device of 180 um leaves no inner node, and every bench runs at the five corners (scratch runs of rangedc at ss_cold and ff_cold and of startup at tt and ff_cold, then CI).
+     - The pre-filter was two triode PMOS of 90 um in series. A single device of 180 um and three of 60 um both ran rangedc at ss_cold and ff_cold and startup at tt and ff_cold (scratch runs). The three devices of 60 um fit the block, and every bench runs at the five corners (CI).
      - Own rows servo_toggle_dc_plus and servo_toggle_dc_minus (CI): at most 0.52 us at every corner.
    * - PR-2
      - zoffset_low_mismatch_hot reached -10.62 mV at ss_hot and -11.44 mV at ff_hot (sample 17), mean about -3.6 mV and sigma 3.5 mV.
