@@ -385,7 +385,7 @@ def records(arguments):
 
 
 def transistor_points(thd_run, corners=CORNERS):
-    """(corner, vpp, thd, hd2) of each run of the thd bench, with the amplitude that its deck ran at."""
+    """(corner, vpp, thd, hd2) of each run of the thd bench without input DC, with the amplitude that its deck ran at."""
     folder = Path(thd_run) / "spec" / "thd"
     if not folder.is_dir():
         raise RecordError(f"{folder} is missing; give the --out folder of a 'signoff sim signoff/thicap.toml thd' run")
@@ -404,6 +404,10 @@ def transistor_points(thd_run, corners=CORNERS):
         given = re.findall(r"(?im)^\.param\s+amp_vpp\s*=\s*(\S+)", deck.read_text())
         if not given:
             raise RecordError(f"{deck} sets no amp_vpp")
+        # Runs with input DC belong to other rows of the bench and are left out.
+        offsets = re.findall(r"(?im)^\.param\s+dc_in\s*=\s*(\S+)", deck.read_text())
+        if offsets and spice_number(offsets[-1], str(deck)) != 0:
+            continue
         values = dict(SPICE_VALUE.findall(log.read_text()))
         if len(values) != 2:
             raise RecordError(f"{log} printed no thd_low_dbc or thd_low_hd2_dbc")

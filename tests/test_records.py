@@ -271,6 +271,20 @@ def test_transistor_points(tmp_path):
         ("tt", pytest.approx(0.1114274), -39.47346831, -42.47433836)]
 
 
+def test_transistor_points_leave_out_input_dc(tmp_path):
+    log = "thd_low_dbc = -3.947346831e+01\nthd_low_hd2_dbc = -4.247433836e+01\n"
+    for name, offset in (("tt_amp_vpp_20m_dc_in_0.1", "0.1"), ("tt_amp_vpp_20m", "0"),
+                         ("tt_amp_vpp_20m_dc_in_-0.1", "-100m")):
+        run = thd_run(tmp_path, name, "tt", log)
+        with open(run / "run.sp", "a") as deck:
+            deck.write(f".param dc_in=0\n.param dc_in={offset}\n")
+    assert [corner for corner, *_ in records.transistor_points(tmp_path)] == ["tt"]
+    with open(tmp_path / "spec" / "thd" / "tt_amp_vpp_20m_dc_in_0.1" / "run.sp", "a") as deck:
+        deck.write(".param dc_in=oops\n")
+    with pytest.raises(RecordError):
+        records.transistor_points(tmp_path)
+
+
 def test_transistor_points_refuse_bad_runs(tmp_path):
     run = thd_run(tmp_path, "tt_amp_vpp_20m", "tt", "thd_low_dbc = -3.947346831e+01\n")
     with pytest.raises(RecordError, match="printed no"):
