@@ -4,24 +4,25 @@
 
 namespace eval servo {
     variable devices {
-        Mf1   pmos z    vc    f1   ref  0.5   90   1
-        Mf2   pmos f1   vc    zf   ref  0.5   90   1
+        Mf1   pmos z    vc    f1   ref  0.5   60   1
+        Mf2   pmos f1   vc    f2   ref  0.5   60   1
+        Mf3   pmos f2   vc    zf   ref  0.5   60   1
         Mb1   nmos pb   ibias b1   vss  1.2   20   1
         Mb2   nmos b1   ibias b2   vss  1.2   20   1
         Mb3   nmos b2   ibias vss  vss  1.2   20   1
-        Mbp   pmos pb   pb    vdd  vdd  9     2    9
-        Mbq   pmos nb   pb    vdd  vdd  9     2    9
-        Mbn   nmos nb   nb    vss  vss  9     2    9
+        Mbp   pmos pb   pb    vdd  vdd  9     6    9
+        Mbq   pmos nb   pb    vdd  vdd  9     6    9
+        Mbn   nmos nb   nb    vss  vss  9     6    9
         Mfu   nmos du   zf    tf   vss  2     12   1
         Mfur  nmos vdd  ref   tf   vss  60    12   30
-        Mtf   nmos tf   nb    vss  vss  3     2    3
-        Mtfh  nmos tfh  nb    vss  vss  24    2    24
+        Mtf   nmos tf   nb    vss  vss  3     6    3
+        Mtfh  nmos tfh  nb    vss  vss  33    6    33
         Mtfs  nmos tf   hi    tfh  vss  1     0.5  1
         Mtfd  nmos vdd  hi_b  tfh  vss  1     0.5  1
         Mfd   pmos dn   zf    tg   tg   2     12   1
         Mfdr  pmos vss  ref   tg   tg   60    12   30
-        Mtg   pmos tg   pb    vdd  vdd  3     2    3
-        Mtgh  pmos tgh  pb    vdd  vdd  24    2    24
+        Mtg   pmos tg   pb    vdd  vdd  3     6    3
+        Mtgh  pmos tgh  pb    vdd  vdd  33    6    33
         Mtgs  pmos tg   hi_b  tgh  vdd  1     0.5  1
         Mtgd  pmos vss  hi    tgh  vdd  1     0.5  1
         Mtu1  nmos tu   ibias tu1  vss  1.2   20   1
@@ -29,7 +30,7 @@ namespace eval servo {
         Mtu3  nmos tu2  ibias vss  vss  1.2   20   1
         Mu    nmos du   z     tu   vss  0.5   14   1
         Mur   nmos vdd  ref   tu   vss  50    2    5
-        Mtd   pmos td   pb    vdd  vdd  9     2    9
+        Mtd   pmos td   pb    vdd  vdd  9     6    9
         Md    pmos dn   z     td   td   0.5   14   1
         Mdr   pmos vss  ref   td   td   50    2    5
         Mpu1  pmos du   du    vdd  vdd  1     8    1
@@ -38,10 +39,11 @@ namespace eval servo {
         Mnd2  nmos s    dn    vss  vss  1     8    1
         Mcu   pmos ref  ref   s    s    0.5   13   1
         Mcd   pmos s    s     ref  ref  0.5   13   1
-        Mk    pmos vss  s     tk   tk   43.2  3    4
-        Mk1   pmos tk   bp    vdd  vdd  2.4   4    1
-        Mk2   pmos sk2  bp    vdd  vdd  4.8   4    2
+        Mk    pmos vss  s     tk   tk   36    3    4
+        Mk1   pmos tk   bp    vdd  vdd  2     4    1
+        Mk2   pmos sk2  bp    vdd  vdd  4     4    2
         Mksw  pmos tk   hi_b  sk2  vdd  2     0.5  1
+        Mgd   pmos dn   ref   dn   ref  2     1    1
     }
 
     # FLOOR PLAN
@@ -54,31 +56,34 @@ namespace eval servo {
     #
     # The fine pairs are five rows of 2 um fingers with the single device in
     # the middle of the centre row, so that it has the same neighbours as its
-    # reference. The mirrors and every device on s sit in the top two bands,
-    # under the pins, and the charge dummy has quiet neighbours only.
+    # reference. The small tail unit of each range switch sits between two
+    # parts of its larger unit. The mirrors and every device on s sit in the
+    # top two bands, under the pins, and the charge dummy has quiet neighbours
+    # only.
     variable bands {
         {
-            {ref ring {{{Mf1}} {{Mf2 1 flip}}}}
+            {ref ring {{{Mf1}} {{Mf2 1 flip}} {{Mf3}}}}
+            {vss ring {{{Mb1}} {{Mb2}} {{Mb3}}}}
         }
         {
-            {vss ring {{{Mb1} {Mb2} {Mb3} {Mtu1}} {{Mtu2} {Mtu3} {Mbn} {Mu}}
-                       {{Mtfh} {Mtf} {Mtfs} {Mtfd}} {{Mfur 6}} {{Mfur 6}}
-                       {{Mfur 3} {Mfu} {Mfur 3}} {{Mfur 6}} {{Mfur 6}}}}
+            {vss ring {{{Mtu1} {Mtu2} {Mtu3} {Mu}} {{Mbn} {Mtfh 4}} {{Mtfh 12}}
+                       {{Mtfh 7} {Mtfs} {Mtfd}} {{Mtfh 5} {Mtf} {Mtfh 5}}
+                       {{Mfur 6}} {{Mfur 6}} {{Mfur 3} {Mfu} {Mfur 3}}
+                       {{Mfur 6}} {{Mfur 6}}}}
         }
         {
             {tg ring {{{Mfdr 6}} {{Mfdr 6}} {{Mfdr 3} {Mfd} {Mfdr 3}}
                       {{Mfdr 6}} {{Mfdr 6}}}}
         }
         {
-            {vdd ring {{{Mtgh} {Mtg} {Mtgs} {Mtgd}} {{Mbp} {Mbq} {Mtd}}
-                       {{Mksw} {Mk2} {Mk1} {Mpu1} {Mpu2}}}}
-            {stack {ref tie {{{Mcd}}}} {s tie {{{Mcu}}}}}
+            {vdd ring {{{Mtgh 5} {Mtg} {Mtgh 5}} {{Mtgh 7} {Mtgs} {Mtgd}} {{Mtgh 12}}
+                       {{Mtgh 4} {Mtd}} {{Mbp} {Mksw} {Mk2} {Mk1}} {{Mbq} {Mpu1} {Mpu2}}}}
         }
         {
             {td ring {{{Md} {Mdr}}}}
             {vss ring {{{Mur}}}}
             {tk tie {{{Mk}}}}
-            {vss ring {{{Mnd1} {Mnd2}}}}
+            {stack {vss ring {{{Mnd1} {Mnd2}}}} {ref tie {{{Mcd} {Mgd}}}} {s tie {{{Mcu}}}}}
         }
     }
 

@@ -23,9 +23,10 @@ namespace eval top {
 
     # Blocks by row, left to right. The capacitors lie over the lower row,
     # because their plates use only Metal5 and TopMetal1 and the blocks under
-    # them only Metal1 to Metal4. The servo sits under the ref plate of the
-    # small capacitors, which shields its picoamp node s. The upper row is
-    # turned upside down so that its pins face the channel too.
+    # them only Metal1 to Metal4. The small capacitors cover the upper half of
+    # the servo, and every device on its picoamp node s lies under the ref
+    # plate of Cf and Cs, which shields it. The upper row is turned upside
+    # down so that its pins face the channel too.
     variable lower {thicap_gmlay thicap_servo_lay thicap_r1}
     variable plates {thicap_cmain thicap_csmall}
     variable upper {thicap_tri thicap_buffer thicap_biasgen}
