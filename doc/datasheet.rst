@@ -340,9 +340,9 @@ Layout
 
 .. image:: layout.png
 
-The drawn filter is 38,378 um2 (thicap.area_um2, extracted run). It passes the kit's KLayout DRC and LVS, and two of the kit's rules are measured again by our own KLayout scripts (extracted run, bench layout_rules):
+The drawn filter is 41,320 um2 (thicap.area_um2, extracted run). It passes the kit's KLayout DRC and LVS, and two of the kit's rules are measured again by our own KLayout scripts (extracted run, bench layout_rules):
 
-- LU.b: no N+ area in the p-well lies over 20 um from a substrate tie. The farthest point is 12.6 um from one.
+- LU.b: no N+ area in the p-well lies over 20 um from a substrate tie. The farthest point is 14.3 um from one.
 - Wide-metal spacing (M1.e, Mn.e, Mn.f, TM2.bR): no violation. The smallest space beside a wide line is 0.43 um on Metal1 (rule 0.22 um) and 0.50 um on Metal2 (rule 0.24 um). No wide line on Metal3 to Metal5 has a neighbour within four times its rule, and there is no TopMetal2.
 
-The area is 2.6 times the plan's budget of 15,000 um2, though below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel, the row of small blocks above it and the servo take most of the excess.
+The area is 2.8 times the plan's budget of 15,000 um2, though below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel, the row of small blocks above it and the servo take most of the excess.

@@ -73,7 +73,7 @@ The IP has no clocked logic. The range pin's two inverters are transistors in `t
 
 ![Layout](doc/layout.png)
 
-The whole filter is drawn by one Magic Tcl entry script, `layout/thicap.tcl`, which sources one file per block group and writes `build/thicap.gds` (`make gds`). It passes the kit's KLayout DRC and LVS under `signoff`, and its area is 38,378 um2 (thicap.area_um2). The transistors of the transconductor, the servo and R1 lie under the plates of C and of Cvc, Cz, Cf and Cs, which use only Metal5 and TopMetal1. The small capacitors are raised over the servo, so that their via stacks clear its top edge. The servo's devices on its picoamp node s lie under the `ref` plate of the small capacitors. The blocks reach each other over one Metal3 track per net in a channel between the two rows.
+The whole filter is drawn by one Magic Tcl entry script, `layout/thicap.tcl`, which sources one file per block group and writes `build/thicap.gds` (`make gds`). It passes the kit's KLayout DRC and LVS under `signoff`, and its area is 41,320 um2 (thicap.area_um2). The transistors of the transconductor, the servo and R1 lie under the plates of C and of Cvc, Cz, Cf and Cs, which use only Metal5 and TopMetal1. The small capacitors are raised over the servo, so that their via stacks clear its top edge. The servo's devices on its picoamp node s lie under the `ref` plate of the small capacitors. The blocks reach each other over one Metal3 track per net in a channel between the two rows.
 
 - The main pair and the auxiliary pair are each common-centroid (ABBA) with dummies, in n-wells on their own tails, and the NMOS mirror is common-centroid with dummies in a substrate ring.
 - The triode fingers and the replica stand side by side in the same orientation, each in its own n-well: the first finger's on z, the second finger's and the replica's on `ref`.
@@ -82,9 +82,9 @@ The whole filter is drawn by one Magic Tcl entry script, `layout/thicap.tcl`, wh
 - The servo's fine pairs are each five rows of 2 um fingers, with the single device in the middle of the centre row. Its mirrors stand side by side, and every device on s sits at the top of the block under the s pin, with the charge dummy between quiet neighbours. Its wiring rises on Metal2 to Metal3 tracks over each row, and Metal4 joins the rows.
 - Every group has its guard ring, and every N+ area outside a well lies within 20 um of a substrate tie.
 
-Two of the kit's rules are measured again by our own KLayout scripts on the drawn GDS (`layout/rules/latchup.py` for LU.b and `layout/rules/widespace.py` for the space beside wide metal), as the `layout_rules` bench of the drawn configuration, with rows that allow no violation. The farthest N+ point lies 12.6 um from a substrate tie, and the smallest space beside a wide line is 0.43 um on Metal1.
+Two of the kit's rules are measured again by our own KLayout scripts on the drawn GDS (`layout/rules/latchup.py` for LU.b and `layout/rules/widespace.py` for the space beside wide metal), as the `layout_rules` bench of the drawn configuration, with rows that allow no violation. The farthest N+ point lies 14.3 um from a substrate tie, and the smallest space beside a wide line is 0.43 um on Metal1.
 
-The area is 2.6 times the plan's budget of 15,000 um2, though still below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel, the row of small blocks above it and the servo take most of the excess.
+The area is 2.8 times the plan's budget of 15,000 um2, though still below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel, the row of small blocks above it and the servo take most of the excess.
 
 ## Ports
 
