@@ -10,7 +10,7 @@ CELLS = {
     "thicap_rtri": ("z ref vc hi hi_b vdd vss", 4),
     "thicap_buf": ("z w vdd vss", 2),
     "thicap_bias": ("ibias ref range bp vc hi hi_b vdd vss", 10),
-    "thicap_servo": ("z ref s ibias vdd vss", 19),
+    "thicap_servo": ("z ref s ibias bp vc hi hi_b vdd vss", 42),
 }
 
 
