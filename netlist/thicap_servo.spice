@@ -7,12 +7,16 @@
 * PRE-FILTER
 * Three triode PMOS on vc, the multiplier's own gate voltage, so that the
 * corner follows the triode over the corners. With Cf the corner is near
-* 7.5 kHz at tt. Bulk on ref, where both ends sit. Four devices of 45 um and
-* two of 90 um stalled ngspice on their inner nodes at power-up or at range
-* changes; three of 60 um run at every corner and fit the block's width.
+* 7.5 kHz at tt. Bulk on ref, where both ends sit. Three devices of 60 um
+* fit the block's width.
 XMf1 z vc f1 ref sg13_hv_pmos w=0.5u l=60u ng=1 m=1
 XMf2 f1 vc f2 ref sg13_hv_pmos w=0.5u l=60u ng=1 m=1
 XMf3 f2 vc zf ref sg13_hv_pmos w=0.5u l=60u ng=1 m=1
+* estimated wire loads of the inner nodes, which the drawn servo routes on
+* Metal2 and Metal3; without them the nodes carry no capacitance of their own
+* and ngspice stalled on them at range edges and in some operating points
+Cwf1 f1 vss 10f
+Cwf2 f2 vss 10f
 * 30 x 30 um, about 1.9 pF: larger rings at power-up, smaller costs THD
 XCf zf ref cap_cmim w=30u l=30u m=1
 

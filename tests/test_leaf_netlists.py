@@ -40,7 +40,8 @@ def test_leaf_netlist(cell):
     assert subckts[0][1] == cell
     assert subckts[0][2:] == ports.split()
 
-    devices = [line for line in words if not line[0].startswith(".")]
+    # estimated wire loads (Cw...) are left out of the drawn comparison
+    devices = [line for line in words if not line[0].startswith(".") and not line[0].startswith("Cw")]
     assert len(devices) == count
     for device in devices:
         positional = [word for word in device if "=" not in word]

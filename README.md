@@ -22,44 +22,53 @@ The full figures, with the limit of each row and its worst on the extracted layo
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, worst |
 |---|---|---|---|---|
-| -3 dB frequency, low range | 70 to 135 kHz | 96.0 kHz | 78.2 (ss_cold), 123.2 kHz (ff_hot) | 78.0, 122.5 kHz |
-| -3 dB frequency, high range | 300 to 520 kHz | 387.0 kHz | 320.5 (ss_cold), 474.1 kHz (ff_hot) | 320.1, 473.0 kHz |
-| Same, 20 seeds, low range | 70 to 135 kHz | 94.3 to 98.2 kHz | 76.7 to 125.3 kHz (outer corners) | 76.3 to 125.3 kHz |
-| Same, 20 seeds, high range | 300 to 520 kHz | 383.6 to 389.4 kHz | 317.3 to 476.3 kHz (outer corners) | 317.6 to 478.5 kHz |
-| Pole from a transient, low range | 90 to 110 kHz at tt, 70 to 135 kHz | 91.6 kHz | 74.1 kHz (ss_cold) | not a row |
-| Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 387.0 kHz | 319.7 kHz (ss_cold) | not a row |
-| Passband peaking, low / high range | 1 dB or less | 0.035 / 0 dB | 0.050 dB (ff_cold) | 0.050 dB |
-| Step overshoot, low / high range | 10 % or less | 2.6 / 0 % | 4.3 % (ff_cold) | 4.5 % |
-| THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -48.3 dBc | -44.2 dBc (ff_cold) | -43.5 dBc |
-| Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 31.2 uVrms | 40.0 uVrms (ss_hot) | 39.7 uVrms |
-| Settling to 1 mV after a range change | 20 us or less | 1.46 us | 1.88 us (ss_hot) | 1.90 us |
-| Supply current, low / high range | 0.6 mA or less at tt | 0.230 / 0.215 mA | 0.408 mA (ff_cold, low range) | |
-| Phase margin, multiplier loop, low range | 45 deg or more | 84.1 deg | 78.3 deg (ff_cold) | |
+| -3 dB frequency, low range | 70 to 135 kHz | 94.7 kHz | 77.4 (ss_cold), 120.7 kHz (ff_hot) | EX_F3L |
+| -3 dB frequency, high range | 300 to 520 kHz | 385.1 kHz | 319.1 (ss_cold), 470.6 kHz (ff_hot) | EX_F3H |
+| Same, 20 seeds, low range | 70 to 135 kHz | 93.0 to 96.7 kHz | 75.8 to 122.7 kHz (outer corners) | EX_F3LM |
+| Same, 20 seeds, high range | 300 to 520 kHz | 380.5 to 389.0 kHz | 314.7 to 474.4 kHz (outer corners) | EX_F3HM |
+| Pole from a transient, low range | 90 to 110 kHz at tt, 70 to 135 kHz | 93.1 kHz | 73.5 kHz (ss_cold) | not a row |
+| Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 384.2 kHz | 317.5 kHz (ss_cold) | not a row |
+| Passband peaking, low / high range | 1 dB or less | 0.053 / 0.004 dB | 0.093 dB (ff_cold) | EX_PK |
+| Step overshoot, low / high range | 10 % or less | 1.4 / 0.1 % | 2.2 % (ss_cold) | EX_OS |
+| THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -56.6 dBc | -54.1 dBc (ff_cold) | EX_THD |
+| Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 30.5 uVrms | 38.8 uVrms (ss_hot) | EX_NOISE |
+| Settling to 1 mV after a range change | 20 us or less | 1.17 us | 1.94 us (ss_hot) | EX_SETTLE |
+| Supply current, low / high range | 0.6 mA or less at tt | 0.233 / 0.220 mA | 0.412 mA (ff_cold, low range) | |
+| Phase margin, multiplier loop, low range | 45 deg or more | 93.0 deg | 86.9 deg (ff_cold) | |
 | Phase margin, multiplier loop, high range | 45 deg or more | 180 deg (loop gain below 1) | 180 deg | |
-| Model pole against transistors, low / high range | within 5 % | 0.00 / +0.36 % | -0.16 to +0.19 / +0.24 to +0.57 % | |
-| Model THD, 10 kHz, 20 mVpp, low range (stretch) | -46 dBc or better | -53.9 dBc | -49.3 dBc (ff_cold) | |
-| Model dynamic range (stretch) | 52 dB or more | 57.0 dB | 54.7 dB (ss_cold) | |
+| Model pole against transistors, low / high range | within 5 % | -0.38 / +0.34 % | -0.73 to +0.07 / +0.27 to +0.51 % | |
+| Model THD, 10 kHz, 20 mVpp, low range (stretch) | -46 dBc or better | -53.2 dBc | -48.5 dBc (ff_cold) | |
+| Model dynamic range (stretch) | 52 dB or more | 59.8 dB | 56.5 dB (ss_cold) | |
 | LU.b and wide-metal spacing, own KLayout scripts | no violation | | | none |
 
-The model is 4.1 to 5.6 dB optimistic on THD at 20 mVpp, because it has the servo's static current but not the lag of its picoamp mirrors. The transistors reach -40 dBc at 44.5 mVpp at tt and 31.5 mVpp at ss_cold, for a dynamic range of 54.1 and 52.5 dB. The datasheet gives both.
+The model's servo is its static current on z, without the pre-filter, so the model now reads THD 2.2 to 6.5 dB worse than the transistors at 20 mVpp (thd_gap_low_db of the model bench). The transistors reach -40 dBc at 89.8 mVpp at tt and 56.2 mVpp at ss_cold, for a dynamic range of 60.4 and 57.6 dB (`make records`). The datasheet gives both.
 
 The project adds rows of its own for the servo, each started from a real state:
 
 | Own row | Limit | Schematic, worst | Status |
 |---|---|---|---|
-| Low pole with the input 100 mV below and above `ref` | 70 to 135 kHz | 87.1 to 130.3 kHz | met |
-| z - `ref` at the operating point, 0 and ±100 mV of input DC | ±10 mV | 4.7 mV (ff_hot) | met |
-| Same, 20 seeds at tt, and at ss_hot and ff_hot | ±10 mV | -7.2 to 4.7 mV, -6.8 to 7.8 mV | met |
-| Power-up from zero, low range, until z stays within 10 mV | 500 us | 342 us (ss_hot) | met |
-| Same with 100 mV of input DC, either sign | 500 us | 423 us (ss_hot) | met |
-| Same, high range, largest z - `ref` from 0.5 to 2 ms | 10 mV | 11.9 mV (ss_cold) | missed, pending |
-| Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV | 1000 us | 460 us (ss_hot) | met |
-| Same, high range, largest z - `ref` from 1 to 2 ms after release | 10 mV | 37.4 mV (ss_hot) | missed, pending |
-| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 30.0 mV (ff_cold) / 6.2 mV | low range out of reach |
-| Range toggle with ±40 mV of input DC, until z stays within 10 mV | 20 us | 1.3 us (ff_hot) | met |
-| Phase margin of the servo loop, low range | 45 deg | 84.7 deg (ff_hot) | met |
+| THD, 10 kHz, 20 mVpp, low range | -50 dBc | -54.1 dBc (ff_cold), extracted EX_THD | met |
+| Same with the input 100 mV above and below `ref` | -40 dBc | -52.1 dBc (ss_cold, +100 mV) | met |
+| Same over 20 seeds at ff_cold and ss_cold, extracted | -40 dBc | EX_THDM | met |
+| Low pole with the input 100 mV below and above `ref` | 70 to 135 kHz | 86.1 to 127.5 kHz | met |
+| z - `ref` at the operating point, 0 and ±100 mV of input DC | ±10 mV | 2.2 mV (ff_hot) | met |
+| Same, 20 seeds at tt, and at ss_hot and ff_hot | ±10 mV | -5.6 to 5.5 mV, -5.4 to 6.7 mV | met |
+| Power-up from zero, low range, until z stays within 10 mV | 500 us | 426 us (ss_cold) | met |
+| Same with 100 mV of input DC, either sign | 500 us | 445 us (ss_cold) | met |
+| Same, high range, largest z - `ref` from 0.5 to 2 ms | 10 mV | 1.4 mV (ss_hot) | met |
+| Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV | 1000 us | 333 us (ss_hot) | met |
+| Same, high range, largest z - `ref` from 1 to 2 ms after release | 10 mV | 0.3 mV | met |
+| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 28.2 mV (ff_cold) / 5.5 mV | low range out of reach |
+| Range toggle with ±40 mV of input DC, until z stays within 10 mV | 20 us | 0.52 us (ff_hot) | met |
+| Phase margin of the servo loop, low / high range | 45 deg | 76.8 / 80.0 deg (ff_cold) | met |
 
-Three servo rows miss. In the high range the servo's loop gain is b, about 0.7, so it is about nine times slower than in the low range. Attempts to make its speed follow the range broke rows that are met now, and a servo whose up and down paths have equal depth has not been tried, so these rows stay open. The supply-step row is set by the bench's 2 pF load to ground: `out` must be charged through R1 while `ref` moves, and z follows that lag with gain b, about 19 mV at tt before anything else. Three recorded attempts and that analysis show it out of reach (`out_of_reach` in `signoff/thicap.toml`). `signoff/pending` lists all four with their figures.
+The supply-step row is set by the bench's 2 pF load to ground: `out` must be charged through R1 while `ref` moves, and z follows that lag with gain b, about 19 mV at tt before anything else. Three recorded attempts and that analysis show it out of reach (`out_of_reach` in `signoff/thicap.toml`), and the pre-filtered servo gives the same figure. Over 10 seeds at ss_hot, power-up takes up to 557 us (656 us with -100 mV of input DC), because the servo crosses over at 0.9 kHz there; no row covers it yet, and `signoff/pending` lists it with the supply-step row.
+
+The step bench reads the low pole from 1 mV steps and takes the ac pole again in the same deck. The step pole lies below the ac pole because the servo adds a slow tail to the step:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Step pole against ac pole, low range | -1.72 % | -5.03 % | -0.61 % | -5.05 % | -0.41 % |
 
 ![Response over the five corners, extracted](doc/response.png)
 
@@ -122,12 +131,12 @@ make test     # the project's own tests, then signoff run on each configuration
 
 `make records` (the model's THD against amplitude in both ranges at every corner, a long spectrum, and the transistors' THD at six amplitudes at tt and ss_cold), `make plots` (the datasheet's plots), `make crossing` (passives against typical transistors, and fast and hot at 3.0 V), `make soa` (3.6 V with the kit's safe-operating-area check) and `make dcsweep` (leaf-cell DC sweep at ss_cold) are runs made by hand. Their results are in the datasheet, `doc/design_notes.rst` and `doc/design_review.rst`. `make corners` and `make mismatch` print every bench at the outer corners, without and with mismatch, while designing.
 
-The project needs these tools: ngspice 45 with OSDI, xschem, Magic, Icarus Verilog 13, Verilator 5, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make records` and `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. On this tree the drawn configuration ends SIGNOFF PASS. The schematic configuration ends SIGNOFF OPEN, because the servo rows above stand on `signoff/pending`, and a release run (`signoff run --release`) of it fails on the three high-range servo rows, which are not shown out of reach.
+The project needs these tools: ngspice 45 with OSDI, xschem, Magic, Icarus Verilog 13, Verilator 5, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make records` and `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. RELEASE_SENTENCE
 
 ## Documents
 
 - `doc/datasheet.rst`: every row with its limit and worst figure, linearity, stopband, servo, model agreement and layout.
 - `doc/design_review.rst`: review findings and the test or run that covers each.
 - `doc/design_notes.rst`: failures met while designing, with cause and fix, and the crossing and safe-operating-area runs.
-- `doc/attempts/`: records of the attempts on the servo rows that miss.
+- `doc/attempts/`: records of the attempts on the servo rows that missed.
 - `signoff/pending`: every row and part that is not met or not built yet.
