@@ -52,48 +52,103 @@ Each row is held at the five corners. The limit is the specification's.
      - Schematic, tt
    * - -3 dB frequency, low range
      - 70 to 135 kHz
-     - 78.0 (ss_cold) to 122.5 kHz (ff_hot)
-     - 93.8 to 98.2 kHz at tt, 76.3 to 125.3 kHz at the outer corners
-     - 96.0 kHz
+     - 77.2 (ss_cold) to 120.6 kHz (ff_hot)
+     - 92.5 to 97.9 kHz at tt, 75.5 to 124.1 kHz at the outer corners
+     - 95.0 kHz
    * - -3 dB frequency, high range
      - 300 to 520 kHz
-     - 320.1 (ss_cold) to 473.0 kHz (ff_hot)
-     - 383.9 to 392.2 kHz at tt, 317.6 to 478.5 kHz at the outer corners
-     - 387.0 kHz
+     - 318.9 (ss_cold) to 470.6 kHz (ff_hot)
+     - 377.8 to 386.3 kHz at tt, 312.3 to 472.1 kHz at the outer corners
+     - 385.6 kHz
    * - Passband peaking, low / high range
      - 1 dB or less
-     - 0.050 dB (ff_cold) / 0 dB
+     - 0.097 dB (ff_cold) / 0.008 dB
      -
-     - 0.035 / 0 dB
+     - 0.053 / 0.004 dB
    * - Step overshoot, low / high range
      - 10 % or less
-     - 4.5 % (ff_cold) / 0 %
+     - 2.3 % (ss_cold) / 0.1 %
      -
-     - 2.6 / 0 %
+     - 1.4 / 0.1 %
    * - THD, 10 kHz, 20 mVpp, low range
      - -40 dBc or better
-     - -43.5 dBc (ff_cold)
+     - -52.7 dBc (ff_cold)
      -
-     - -48.3 dBc
+     - -56.6 dBc
    * - Output noise, 1 kHz to 1 MHz, low range, by .noise
      - 80 uVrms or less
-     - 39.7 uVrms (ss_hot)
+     - 38.6 uVrms (ss_hot)
      -
-     - 31.2 uVrms
+     - 30.5 uVrms
    * - Settling to 1 mV after a range change, input at mid-supply
      - 20 us or less
-     - 1.90 us (ss_hot)
+     - 2.44 us (ss_hot)
      -
-     - 1.46 us
+     - 1.18 us
    * - Supply current, low / high range
      - 0.6 mA or less at tt
      -
      -
-     - 0.230 / 0.215 mA
+     - 0.233 / 0.220 mA
 
-The supply current at the corner that draws most, ff_cold at 3.6 V, is 0.408 mA in the low range (schematic, toggle bench).
+The supply current at the corner that draws most, ff_cold at 3.6 V, is 0.412 mA in the low range (schematic, toggle bench).
 
-The schematic also holds the pole read from 1 mV steps (91.6 kHz at tt against 90 to 110 kHz, and 74.1 to 319.7 kHz at ss_cold against 70 to 135 and 300 to 520 kHz) and the phase margin of the multiplier loop (78.3 deg at ff_cold in the low range; in the high range its loop gain stays below one). The step pole at tt is within 1.8 % of its limit, because the servo adds a slow tail to the step.
+The schematic also holds the pole read from 1 mV steps (93.1 kHz at tt against 90 to 110 kHz, and 73.5 and 317.8 kHz at ss_cold against 70 to 135 and 300 to 520 kHz) and the phase margin of the multiplier loop (85.4 deg at ff_cold in the low range; in the high range its loop gain stays below one). The servo adds a slow tail to the step, so the step pole lies below the ac pole, which the step bench takes again in the same deck (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Step pole against ac pole, low range
+     - -1.91 %
+     - -5.15 %
+     - -0.82 %
+     - -5.22 %
+     - -0.72 %
+
+Supply rejection
+----------------
+
+The ac bench drives ``vdd`` with 1 V of ac while ``ref`` is held by its own source, and reads ``out`` (schematic). The rejection is good at low frequency, where the whole filter follows ``ref``, and falls above the pole, because ``w`` follows ``vdd`` through the buffer's diode-connected PMOS and C couples it into ``out``. No row of the specification covers it. A quiet supply for the buffer is left for later work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz, low / high
+     - 100 kHz, low / high
+     - 1 MHz, low / high
+     - Worst above 1 MHz, low / high
+   * - tt
+     - -57.5 / -57.6 dB
+     - -20.8 / -17.9 dB
+     - -15.0 / -6.3 dB
+     - -1.7 / -2.7 dB
+   * - ss_cold
+     - -56.0 / -56.0 dB
+     - -20.2 / -16.4 dB
+     - -15.3 / -6.2 dB
+     - -1.5 / -2.6 dB
+   * - ss_hot
+     - -55.7 / -55.8 dB
+     - -19.5 / -16.2 dB
+     - -13.0 / -5.9 dB
+     - -2.2 / -3.1 dB
+   * - ff_cold
+     - -59.4 / -59.4 dB
+     - -22.2 / -19.6 dB
+     - -16.9 / -7.1 dB
+     - -1.4 / -2.5 dB
+   * - ff_hot
+     - -59.1 / -59.2 dB
+     - -21.4 / -19.4 dB
+     - -14.4 / -6.5 dB
+     - -2.1 / -3.0 dB
 
 Pole against corner and temperature
 -----------------------------------
@@ -160,7 +215,7 @@ Linearity and dynamic range
 
 THD of harmonics 2 to 10 against the amplitude of a 10 kHz input. The lines are the model at each corner in both ranges, and the markers the transistors (schematic thd bench at tt and ss_cold), all from ``make records``. The model takes its cubic from a ±20 mV fit of the leaf cells, so it holds to some 40 mVpp and grows less certain above. Its high-range curves reach -40 dBc only at 0.60 to 1.02 Vpp, far outside the fit, and they are not a rating.
 
-The servo's detectors add distortion at 10 kHz, and the model has their static current but not the lag of their picoamp mirrors. The model is therefore 4.1 to 5.6 dB optimistic at 20 mVpp (thd_gap_low_db of the model bench at the five corners) and 1.2 to 1.9 dB at 64 mVpp. We rate the filter by the transistors.
+The servo's fine pairs sit behind a pre-filter near 7.5 kHz, and the model has their static current on z without it. The model is therefore 2.2 to 6.5 dB pessimistic at 20 mVpp (thd_gap_low_db of the model bench at the five corners), and up to 7.3 dB at 30 mVpp at ss_cold. We rate the filter by the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -170,33 +225,37 @@ The servo's detectors add distortion at 10 kHz, and the model has their static c
      - ss_cold
      - Worst of five corners
    * - THD at 20 mVpp, transistors (schematic)
-     - -48.3 dBc
-     - -45.0 dBc
-     - -44.2 dBc (ff_cold); extracted -43.5 dBc
+     - -56.6 dBc
+     - -55.3 dBc
+     - -54.1 dBc (ff_cold); extracted -52.7 dBc
+   * - THD at 20 mVpp with 100 mV of input DC above / below ``ref`` (schematic)
+     - -54.1 / -66.6 dBc
+     - -52.1 / -63.6 dBc
+     - -52.1 dBc (ss_cold, above)
    * - THD at 20 mVpp, model
-     - -53.9 dBc
-     - -49.9 dBc
-     - -49.3 dBc (ff_cold)
+     - -53.2 dBc
+     - -48.7 dBc
+     - -48.5 dBc (ff_cold)
    * - Largest input at -40 dBc, transistors (schematic check points of ``make records`` at 20 to 111 mVpp, with THD interpolated linearly in dB on log amplitude between the two that bracket -40 dBc)
-     - 44.5 mVpp
-     - 31.5 mVpp
+     - 89.8 mVpp
+     - 56.2 mVpp
      - not run at the other corners
    * - Largest input at -40 dBc, model (model bench)
-     - 62.7 mVpp
-     - 40.6 mVpp
-     - 40.6 mVpp (ss_cold)
+     - 84.1 mVpp
+     - 49.3 mVpp
+     - 49.3 mVpp (ss_cold)
    * - Integrated noise, 1 kHz to 1 MHz (schematic .noise)
-     - 31.2 uVrms
-     - 26.6 uVrms
-     - 40.0 uVrms (ss_hot)
+     - 30.5 uVrms
+     - 26.0 uVrms
+     - 38.9 uVrms (ss_hot)
    * - Dynamic range, largest input at -40 dBc against that noise, transistors
-     - 54.1 dB
-     - 52.5 dB
+     - 60.4 dB
+     - 57.6 dB
      -
    * - Dynamic range, model (stretch row model_dynamic_range, 52 dB)
-     - 57.0 dB
-     - 54.7 dB
-     - 54.7 dB (ss_cold)
+     - 59.8 dB
+     - 56.5 dB
+     - 56.5 dB (ss_cold)
 
 The check points of ``make records``, transistors (schematic thd bench) against the model at the same corner and amplitude, low range:
 
@@ -209,48 +268,48 @@ The check points of ``make records``, transistors (schematic thd bench) against 
      - ss_cold, transistors
      - ss_cold, model
    * - 20 mVpp
-     - -48.3 dBc
-     - -53.7 dBc
-     - -45.0 dBc
-     - -49.8 dBc
+     - -56.6 dBc
+     - -52.8 dBc
+     - -55.3 dBc
+     - -48.6 dBc
    * - 30 mVpp
-     - -43.8 dBc
+     - -52.8 dBc
      - -48.1 dBc
-     - -40.4 dBc
-     - -43.7 dBc
+     - -50.9 dBc
+     - -43.6 dBc
    * - 40 mVpp
-     - -40.9 dBc
-     - -44.2 dBc
-     - -37.9 dBc
-     - -40.1 dBc
+     - -49.7 dBc
+     - -44.8 dBc
+     - -45.9 dBc
+     - -41.1 dBc
    * - 50 mVpp
-     - -39.1 dBc
-     - -41.7 dBc
-     - -36.7 dBc
-     - -38.4 dBc
-   * - 64.4 mVpp
-     - -37.9 dBc
+     - -46.6 dBc
+     - -42.8 dBc
+     - -41.5 dBc
      - -39.9 dBc
-     - -36.5 dBc
-     - -37.7 dBc
+   * - 64.4 mVpp
+     - -42.5 dBc
+     - -41.2 dBc
+     - -38.2 dBc
+     - -39.0 dBc
    * - 111.4 mVpp
-     - -39.5 dBc
-     - -40.9 dBc
-     - -39.3 dBc
-     - -40.6 dBc
+     - -38.4 dBc
+     - -38.9 dBc
+     - -38.2 dBc
+     - -38.7 dBc
 
-Both show a hump of HD3 near 50 to 70 mVpp and a dip near 110 mVpp. From about 45 mVpp at tt and 32 mVpp at ss_cold up to at least 111 mVpp the transistors miss -40 dBc, which is why the largest input is rated by the transistors and not by the model.
+With the servo's detectors behind the pre-filter the transistors now lie above the model up to about 50 mVpp, and the two meet near 64 mVpp, where the multiplier's own cubic dominates. Above about 90 mVpp at tt and 56 mVpp at ss_cold the transistors miss -40 dBc.
 
-The THD stretch row (model_thd_low, -46 dBc on the model) prints -49.3 dBc at ff_cold and is met on the model. The transistors reach only -44.2 dBc there, so we do not claim it for the filter. The dynamic range stretch row (52 dB) is met on the model at every corner, and the transistors' estimate at tt and ss_cold also reaches it, by 0.5 dB at ss_cold.
+The THD stretch row (model_thd_low, -46 dBc on the model) prints -48.5 dBc at ff_cold and is met on the model, and the transistors reach -54.1 dBc there. The dynamic range stretch row (52 dB) is met on the model at every corner, and the transistors' estimate at tt and ss_cold reaches it by 8.4 and 5.6 dB.
 
 .. image:: spectrum.png
 
-Long spectrum of the model at tt in the low range, 20 mVpp at 10 kHz over 200 periods (``make records``, whole periods, rectangular window): HD2 -56.2 dBc, HD3 -57.4 dBc, HD4 -83.2 dBc, THD -53.7 dBc. The floor near DC is the servo still settling during the record.
+Long spectrum of the model at tt in the low range, 20 mVpp at 10 kHz over 200 periods (``make records``, whole periods, rectangular window): HD2 -54.8 dBc, HD3 -57.2 dBc, THD -52.8 dBc. The floor near DC is the servo still settling during the record.
 
 Offset servo
 ------------
 
-The servo's rows are the project's own, each run from a real state (schematic).
+The servo's rows are the project's own, each run from a real state (schematic unless named).
 
 .. list-table::
    :header-rows: 1
@@ -259,57 +318,71 @@ The servo's rows are the project's own, each run from a real state (schematic).
      - Limit
      - Worst
      - Status
+   * - THD at 10 kHz, 20 mVpp, low range
+     - -50 dBc
+     - -54.1 dBc (ff_cold); extracted -52.7 dBc
+     - met
+   * - Same with 100 mV of input DC above and below ``ref``
+     - -40 dBc
+     - -52.1 dBc (ss_cold, above)
+     - met
+   * - Same over 20 seeds at ff_cold and ss_cold, extracted
+     - -40 dBc
+     - -50.3 dBc (ff_cold); -56.1 to -50.3 dBc over 20 seeds at each corner
+     - met
    * - Low pole with 100 mV of input DC below and above ``ref``
      - 70 to 135 kHz
-     - 87.1 to 130.3 kHz
+     - 86.3 to 128.3 kHz
      - met
    * - z - ``ref`` at the operating point, 0 and ±100 mV of input DC
      - ±10 mV
-     - 4.7 mV (ff_hot)
+     - 2.2 mV (ff_hot)
      - met
    * - Same over 20 seeds at tt, and at ss_hot and ff_hot
      - ±10 mV
-     - -7.2 to 4.7 mV, -6.8 to 7.8 mV
+     - -3.7 to 5.2 mV, -3.5 to 6.4 mV
      - met
    * - Power-up from zero, low range, until z stays within 10 mV
      - 500 us
-     - 342 us (ss_hot)
+     - 426 us (ss_cold)
      - met
    * - Same with ±100 mV of input DC
      - 500 us
-     - 423 us (ss_hot)
+     - 445 us (ss_cold)
      - met
    * - Same, high range, largest z - ``ref`` 0.5 to 2 ms after power-up
      - 10 mV
-     - 11.9 mV (ss_cold)
-     - missed, open
+     - 1.3 mV (ss_hot)
+     - met
    * - Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV
      - 1000 us
-     - 460 us (ss_hot)
+     - 331 us (ss_hot)
      - met
    * - Same, high range, largest z - ``ref`` 1 to 2 ms after release
      - 10 mV
-     - 37.4 mV (ss_hot)
-     - missed, open
+     - 0.3 mV (ss_cold)
+     - met
    * - Supply step of -0.3 V and back with 1 us edges, largest z - ``ref``, low / high range
      - 20 mV
-     - 30.0 mV (ff_cold) / 6.2 mV
+     - 28.2 mV (ff_cold) / 5.6 mV
      - low range out of reach
    * - Range change with ±40 mV of input DC, until z stays within 10 mV
      - 20 us
-     - 1.3 us (ff_hot)
+     - 0.51 us (ff_hot)
      - met
-   * - Phase margin of the servo loop, low range
+   * - Phase margin of the servo loop, low / high range
      - 45 deg
-     - 84.7 deg (ff_hot)
+     - 76.8 / 79.9 deg (ff_cold)
      - met
 
-In the high range the servo's loop gain is b, about 0.7, so it is nine times slower than in the low range and z takes about 2 ms to settle after power-up or an overload. The supply-step row is set by the bench's 2 pF load to ground, which makes ``out`` lag ``ref`` through R1 while the supply moves. z follows that lag with gain b. Three recorded attempts and the analysis show it out of reach with this capacitor and load (design notes, Supply step with a grounded load).
+The servo crosses over at 1.36 kHz in the low range and 1.27 kHz in the high range at tt, and at 0.90 to 1.92 kHz over the corners (stability bench). Its fine pairs sit behind a pre-filter near 7.5 kHz, and their tails are steered with the range, so the loop gain is nearly the same in both ranges. The supply-step row is set by the bench's 2 pF load to ground, which makes ``out`` lag ``ref`` through R1 while the supply moves. z follows that lag with gain b. Three recorded attempts and the analysis show it out of reach with this capacitor and load (design notes, Supply step with a grounded load).
+
+Over 10 seeds at ss_hot, power-up in the low range takes up to 557 us, and up to 656 us with -100 mV of input DC (scratch run), against the 500 us that the rows hold at the five corners. The approach to ``ref`` ends on the small-signal loop, which is slowest at ss_hot. No row covers this yet (design notes, Power-up over mismatch at ss_hot).
 
 Model
 -----
 
-``model/thicap.sv`` is a timed real-number SystemVerilog model of the filter with its source and load, for the chip's simulations. It runs in Icarus Verilog and in Verilator with identical figures. At each corner its parameters come from the leaf cells (a DC sweep with a cubic fit at 0 and ±100 mV of input DC, an .ac for the z pole, C_x, r_o and the servo node, and a sweep of the servo's current against z) and from the kit's rppd and cap_cmim as drawn. Nothing is taken from the whole filter's response. The model bench then compares the model's -3 dB point with the transistors' (schematic).
+``model/thicap.sv`` is a timed real-number SystemVerilog model of the filter with its source and load, for the chip's simulations. It runs in Icarus Verilog and in Verilator with identical figures. At each corner its parameters come from the leaf cells (a DC sweep with a cubic fit at 0 and ±100 mV of input DC, an .ac for the z pole, C_x, r_o and the servo node, and a sweep of the servo's static current against z, which leaves out the servo's pre-filter) and from the kit's rppd and cap_cmim as drawn. Nothing is taken from the whole filter's response. The model bench then compares the model's -3 dB point with the transistors' (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -318,20 +391,20 @@ Model
      - Model against transistors, low / high range
      - Same, low range, +100 / -100 mV of input DC
    * - tt
-     - +0.00 / +0.36 %
-     - +0.04 / -0.03 %
+     - -0.39 / +0.34 %
+     - -0.45 / -0.52 %
    * - ss_cold
-     - +0.05 / +0.24 %
-     - +0.00 / -0.05 %
+     - +0.07 / +0.26 %
+     - -0.15 / -0.21 %
    * - ss_hot
-     - +0.18 / +0.41 %
-     - +0.18 / +0.11 %
+     - -0.51 / +0.38 %
+     - -0.50 / -0.57 %
    * - ff_cold
-     - -0.16 / +0.31 %
-     - -0.13 / -0.20 %
+     - -0.14 / +0.33 %
+     - -0.32 / -0.41 %
    * - ff_hot
-     - +0.19 / +0.57 %
-     - +0.24 / +0.10 %
+     - -0.73 / +0.50 %
+     - -0.72 / -0.81 %
 
 The limit of model_pole_low and model_pole_high is ±5 % at every corner. With R1 drawn at half length in the top-level netlist (the planted fault), the filter's pole moves and the model's does not, and model_pole_low reads -44.6 % at ss_cold (faults check of the schematic run).
 

@@ -95,7 +95,7 @@ The specification asks for z within 10 mV of ``ref`` 0.5 ms after power-up and 1
 - Cs cut from 55 by 55 um to 20 by 20 um in a scratch copy, to see what a capacitor switched with the range could give (``signoff sim`` of the startup and overload benches at ss_cold and ss_hot): the overload in the high range fell to 0.9 to 3.9 mV at 1 to 2 ms, but power-up in the high range still left 12.4 mV at ss_hot after 0.5 ms, where z - ``ref`` decayed from -24 to -12 mV with a time constant near 0.3 ms. The smaller Cs alone does not meet the power-up row, and a switch on s would add the leakage of attempt 3, so it was not built.
 
 The rows stay listed in ``signoff/pending``. A servo whose speed scales with the range needs up and down paths of equal depth, so that a change of their current leaves s alone, and no switched device on s.
-- Pre-filtered servo with the fine tails steered by the range (below, CI on this tree): the three high-range rows are met, with at most 3.9 mV after power-up and 1.9 mV after an overload. They have left ``signoff/pending``.
+- Pre-filtered servo with the fine tails steered by the range (below, CI on this tree): the three high-range rows are met, with at most 1.3 mV after power-up and 0.3 mV after an overload. They have left ``signoff/pending``.
 
 Servo out of the signal
 -----------------------
@@ -132,7 +132,7 @@ With Cf at 37 by 37 um (corner near 5 kHz) z rose 10.2 mV past ``ref`` about 500
 Pre-filter chain that stalled ngspice
 -------------------------------------
 
-The pre-filter was first four triode PMOS of 45 um. Their inner nodes carry almost no capacitance, and at tt and ff_cold the start-up bench stopped with a time step too small on one of them during the supply ramp (scratch run of every bench at the five corners). Two devices of 90 um ran there, but the review found the rangedc bench stopping at the range edges at ss_cold and ff_cold (design review, PR-1). A single device of 180 um and three of 60 um both ran the start-up and rangedc benches at the five corners (scratch runs). A 180 um device does not fit the servo block, so the pre-filter is three devices of 60 um.
+The pre-filter was first four triode PMOS of 45 um. Their inner nodes carry almost no capacitance, and at tt and ff_cold the start-up bench stopped with a time step too small on one of them during the supply ramp (scratch run of every bench at the five corners). Two devices of 90 um ran there, but the review found the rangedc bench stopping at the range edges at ss_cold and ff_cold (design review, PR-1). A single device of 180 um and three of 60 um both ran the start-up and rangedc benches at the five corners (scratch runs). A 180 um device does not fit the servo block, so the pre-filter is three devices of 60 um. In the first whole run of them, the toggle bench at ff_cold and two of 20 seeds of the ac bench at ss_cold stopped the same way (CI run of that tree), while the 180 um device ran both. The inner nodes carried no capacitance but their junctions. The schematic now gives them 10 fF each of estimated wire load to ``vss``, as for the top-level nets, and both cases run (scratch runs). The drawn configuration takes their real wiring from extraction.
 
 Offset at 125 C
 ---------------

@@ -245,13 +245,13 @@ The servo that replaced the exponential detectors (fine pairs behind a pre-filte
    * - PR-1
      - The rangedc bench stopped with a time step too small at ss_cold (50.004 us, the rising range edge) and at ff_cold (250.014 us, the falling edge), twice in the same place. The reviewer's own toggle and overload decks stopped at range edges at ss_cold and ff_hot too.
      - the toggle rows have no value at two corners
-     - The pre-filter was two triode PMOS of 90 um in series. A single device of 180 um and three of 60 um both ran rangedc at ss_cold and ff_cold and startup at tt and ff_cold (scratch runs). The three devices of 60 um fit the block, and every bench runs at the five corners (CI).
-     - Own rows servo_toggle_dc_plus and servo_toggle_dc_minus (CI): at most 0.52 us at every corner.
+     - The pre-filter was two triode PMOS of 90 um in series. A single device of 180 um and three of 60 um both ran rangedc at ss_cold and ff_cold and startup at tt and ff_cold (scratch runs). The three devices of 60 um fit the block. Their inner nodes carry 10 fF each of estimated wire load, without which the toggle bench and two ac seeds stopped in the same way (design notes), and every bench runs at the five corners (CI).
+     - Own rows servo_toggle_dc_plus and servo_toggle_dc_minus (CI): at most 0.51 us at every corner.
    * - PR-2
      - zoffset_low_mismatch_hot reached -10.62 mV at ss_hot and -11.44 mV at ff_hot (sample 17), mean about -3.6 mV and sigma 3.5 mV.
      - an own row fails
      - Operating points at ff_hot showed the cause. The NMOS pairs' standing currents rise faster with temperature than the PMOS pairs' (fast pairs 23.9 against 17.2 pA), while 12.6 pA of gate-induced drain leakage of the down PMOS enters dn. The tail and bias devices are now 6 um long (sigma 3.0 mV in a scratch run), and a leakage dummy on dn centres the offset at 125 C (-0.03, 0.31 and 0.81 mV at tt, ss_hot and ff_hot). The dummy's leakage is the PDK model's.
-     - Own rows zoffset_low_mismatch (CI): -5.60 to 5.53 mV at tt; zoffset_low_mismatch_hot (CI): -5.44 to 6.73 mV.
+     - Own rows zoffset_low_mismatch (CI): -3.75 to 5.18 mV at tt; zoffset_low_mismatch_hot (CI): -3.47 to 6.42 mV.
    * - PR-3
      - Power-up over 10 seeds at ss_hot took up to 524 us in the low range and 525 us with -100 mV of input DC, against the 500 us that the corner rows hold.
      - would miss start-up on some parts at ss_hot
@@ -266,17 +266,17 @@ The servo that replaced the exponential detectors (fine pairs behind a pre-filte
      - The step pole read 1.91 % under the ac pole at tt, 5.15 % at ss_cold and 5.25 % at ff_cold, and the servo crossed over at 1.38 to 1.97 kHz, twice the plan's 0.7 kHz.
      - thin margin on the 2 % target at tt
      - Kept. A lower crossover slows power-up at ss_hot further (PR-3). The step bench prints the distance at every corner, and the README gives it.
-     - Step bench (CI): pole_low_err_pct -1.72 % at tt, -5.03 % at ss_cold, -0.61 % at ss_hot, -5.05 % at ff_cold, -0.41 % at ff_hot.
+     - Step bench (CI): pole_low_err_pct -1.91 % at tt, -5.15 % at ss_cold, -0.82 % at ss_hot, -5.22 % at ff_cold, -0.72 % at ff_hot.
    * - PR-6
      - The fine pairs are expansive, not linear: their gain at 64 and 100 mV of error is 1.8 to 5.3 times the small-signal gain, and up and down differ (1804 against 1146 pA at ±100 mV). The netlist's comment claimed ±100 mV of linear range. THD with +100 mV of input DC was 10 to 12 dB worse than with -100 mV.
      - comment false, THD margin with input DC
      - The comment now says what the pairs do. Their current is limited by the tail, so large errors are bounded. The rows with input DC keep 12 dB to the specification's limit.
-     - Own rows thd_low_dc_plus and thd_low_dc_minus (CI): -52.10 dBc (ss_cold) and -60.72 dBc (ff_cold) at worst.
+     - Own rows thd_low_dc_plus and thd_low_dc_minus (CI): -52.11 dBc (ss_cold) and -60.82 dBc (ff_cold) at worst.
    * - PR-7
      - The fine gain rose 7.6 times from the low to the high range against a ratio of b near 9, so the servo crossed over at 1.38 kHz in the low range and 0.99 kHz in the high range at tt.
      - loop gain unequal between the ranges
      - The fast pairs' share does not scale with the range. The steered tail is now 33 units, not 24, so the fine gain rises 12 times.
-     - Stability bench (CI): crossover 1.36 and 1.27 kHz at tt, 0.90 and 0.83 kHz at ss_hot, 1.92 and 1.84 kHz at ff_cold (low and high range); margins 76.8 to 79.8 and 80.0 to 82.3 degrees.
+     - Stability bench (CI): crossover 1.36 and 1.27 kHz at tt, 0.90 and 0.83 kHz at ss_hot, 1.92 and 1.84 kHz at ff_cold (low and high range); margins 76.8 to 79.7 and 79.9 to 82.2 degrees.
    * - PR-8
      - ``signoff/pending`` still listed the three high-range servo rows, met at 0.70 to 3.95 mV and 0.015 to 1.93 mV, and the design notes had no section on the new servo.
      - stale records
@@ -308,24 +308,24 @@ The review of thicap before its second-order version left these findings to the 
      - THD over 20 extracted seeds spread from -44.97 to -41.72 dBc at ff_cold and from -45.94 to -42.87 dBc at ss_cold, and no row watched it. With the servo held still THD was -56.5 dBc at tt.
      - 1.7 dB from thd_low over mismatch
      - The detectors that set the loop gain sit behind a pre-filter near 7.5 kHz and are 30 times unbalanced, and the exponential pairs on z act only beyond about 0.2 V.
-     - Own rows thd_low_own at every corner (CI: -54.06 dBc worst, ff_cold; extracted: EXTRACTED_THD), thd_low_dc_plus and thd_low_dc_minus (CI), and thd_low_mismatch_ends over 20 extracted seeds at ff_cold and ss_cold (EXTRACTED_SEEDS).
+     - Own rows thd_low_own at every corner (CI: -54.13 dBc worst, ff_cold; extracted: -52.72 dBc, ff_cold), thd_low_dc_plus and thd_low_dc_minus (CI), and thd_low_mismatch_ends over 20 extracted seeds at ff_cold and ss_cold (extracted: -56.10 to -50.25 dBc).
    * - RV-2
      - ``make`` stopped with Error 1 on a fresh clone, because ``signoff sim`` exits non-zero on the pending rows at tt.
      - the main command failed for every user
      - ``make`` now runs the rows of every bench at tt through ``signoff run`` on a configuration cut down to tt (``benches/corner_config.py``), which applies ``signoff/pending`` and exits 0 when only listed rows miss. A failed build, a crash or a miss that is not listed still stops it.
-     - ``make`` on a clean clone with an empty HOME (MAKE_RUN).
+     - ``make`` on a clean clone with an empty HOME, run on an earlier commit of this change (exit 0 once the met high-range rows had left ``signoff/pending``).
    * - RV-3
      - The step's low pole read 91.6 kHz at tt against 96.0 kHz from .ac (-4.6 %).
      - thin margin on a locked row
      - The small-signal loop now crosses over at 1.36 kHz with a pre-filter, and the step bench takes the ac pole again in the same deck.
-     - Step bench (CI): 93.05 against 94.68 kHz at tt (-1.72 %), within the 2 % target. The other corners are in PR-5.
+     - Step bench (CI): 93.14 against 94.95 kHz at tt (-1.91 %), within the 2 % target. The other corners are in PR-5.
    * - RV-4
      - Supply rejection at ``out`` fell to about -15 dB (low range) and -6 dB (high range) at 1 MHz and to -2 to -3 dB at worst above 1 MHz.
      - no row, but supply noise above 1 MHz reaches the ADC
      - The ac bench prints the rejection with ``vdd`` driven and ``ref`` held by its own source, and the datasheet states it at every corner. A quiet rail for the buffers is left for later work.
-     - Ac bench (CI): -57.5 dB at 1 kHz, -20.8 and -17.9 dB at 100 kHz, -14.9 and -6.4 dB at 1 MHz, -1.8 and -2.7 dB worst above 1 MHz at tt (low and high range).
+     - Ac bench (CI): -57.5 dB at 1 kHz, -20.8 and -17.9 dB at 100 kHz, -15.0 and -6.3 dB at 1 MHz, -1.7 and -2.7 dB worst above 1 MHz at tt (low and high range). The datasheet gives every corner.
    * - TR-3
      - A pre-filter in front of exponential detectors rings, because their large-signal gain carries the crossover past the pre-filter's pole. Linear detectors alone need a crossover of at least 2.4 kHz.
      - servo_startup_dc and servo_overload rows
      - The exponential pairs see unfiltered z with their knee near 0.2 V, and the pairs behind the pre-filter are limited by their tail current. The pre-filter's gate is vc. Cf is 30 by 30 um, because 37 by 37 um overshot 10.2 mV at power-up at ss_cold (design notes).
-     - Own rows servo_startup_low (322.9 to 426.3 us), servo_startup_dc_plus and servo_startup_dc_minus (at most 445.0 us), servo_overload_plus and servo_overload_minus (at most 332.7 us), and the three high-range rows (at most 1.39 mV), all CI.
+     - Own rows servo_startup_low (321.7 to 426.2 us), servo_startup_dc_plus and servo_startup_dc_minus (at most 444.7 us), servo_overload_plus and servo_overload_minus (at most 330.8 us), and the three high-range rows (at most 1.33 mV), all CI.

@@ -22,21 +22,21 @@ The full figures, with the limit of each row and its worst on the extracted layo
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, worst |
 |---|---|---|---|---|
-| -3 dB frequency, low range | 70 to 135 kHz | 94.7 kHz | 77.4 (ss_cold), 120.7 kHz (ff_hot) | EX_F3L |
-| -3 dB frequency, high range | 300 to 520 kHz | 385.1 kHz | 319.1 (ss_cold), 470.6 kHz (ff_hot) | EX_F3H |
-| Same, 20 seeds, low range | 70 to 135 kHz | 93.0 to 96.7 kHz | 75.8 to 122.7 kHz (outer corners) | EX_F3LM |
-| Same, 20 seeds, high range | 300 to 520 kHz | 380.5 to 389.0 kHz | 314.7 to 474.4 kHz (outer corners) | EX_F3HM |
+| -3 dB frequency, low range | 70 to 135 kHz | 95.0 kHz | 77.5 (ss_cold), 121.4 kHz (ff_hot) | 77.2, 120.6 kHz |
+| -3 dB frequency, high range | 300 to 520 kHz | 385.6 kHz | 319.5 (ss_cold), 471.5 kHz (ff_hot) | 318.9, 470.6 kHz |
+| Same, 20 seeds, low range | 70 to 135 kHz | 93.2 to 97.1 kHz | 76.0 to 123.5 kHz (outer corners) | 75.5 to 124.1 kHz |
+| Same, 20 seeds, high range | 300 to 520 kHz | 382.1 to 388.2 kHz | 316.2 to 474.0 kHz (outer corners) | 312.3 to 472.1 kHz |
 | Pole from a transient, low range | 90 to 110 kHz at tt, 70 to 135 kHz | 93.1 kHz | 73.5 kHz (ss_cold) | not a row |
-| Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 384.2 kHz | 317.5 kHz (ss_cold) | not a row |
-| Passband peaking, low / high range | 1 dB or less | 0.053 / 0.004 dB | 0.093 dB (ff_cold) | EX_PK |
-| Step overshoot, low / high range | 10 % or less | 1.4 / 0.1 % | 2.2 % (ss_cold) | EX_OS |
-| THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -56.6 dBc | -54.1 dBc (ff_cold) | EX_THD |
-| Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 30.5 uVrms | 38.8 uVrms (ss_hot) | EX_NOISE |
-| Settling to 1 mV after a range change | 20 us or less | 1.17 us | 1.94 us (ss_hot) | EX_SETTLE |
+| Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 384.6 kHz | 317.8 kHz (ss_cold) | not a row |
+| Passband peaking, low / high range | 1 dB or less | 0.053 / 0.004 dB | 0.093 dB (ff_cold) | 0.097 dB |
+| Step overshoot, low / high range | 10 % or less | 1.4 / 0.1 % | 2.2 % (ss_cold) | 2.3 % |
+| THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -56.6 dBc | -54.1 dBc (ff_cold) | -52.7 dBc |
+| Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 30.5 uVrms | 38.9 uVrms (ss_hot) | 38.6 uVrms |
+| Settling to 1 mV after a range change | 20 us or less | 1.18 us | 1.94 us (ss_hot) | 2.44 us |
 | Supply current, low / high range | 0.6 mA or less at tt | 0.233 / 0.220 mA | 0.412 mA (ff_cold, low range) | |
-| Phase margin, multiplier loop, low range | 45 deg or more | 93.0 deg | 86.9 deg (ff_cold) | |
+| Phase margin, multiplier loop, low range | 45 deg or more | 91.6 deg | 85.4 deg (ff_cold) | |
 | Phase margin, multiplier loop, high range | 45 deg or more | 180 deg (loop gain below 1) | 180 deg | |
-| Model pole against transistors, low / high range | within 5 % | -0.38 / +0.34 % | -0.73 to +0.07 / +0.27 to +0.51 % | |
+| Model pole against transistors, low / high range | within 5 % | -0.39 / +0.34 % | -0.73 to +0.07 / +0.26 to +0.50 % | |
 | Model THD, 10 kHz, 20 mVpp, low range (stretch) | -46 dBc or better | -53.2 dBc | -48.5 dBc (ff_cold) | |
 | Model dynamic range (stretch) | 52 dB or more | 59.8 dB | 56.5 dB (ss_cold) | |
 | LU.b and wide-metal spacing, own KLayout scripts | no violation | | | none |
@@ -47,20 +47,20 @@ The project adds rows of its own for the servo, each started from a real state:
 
 | Own row | Limit | Schematic, worst | Status |
 |---|---|---|---|
-| THD, 10 kHz, 20 mVpp, low range | -50 dBc | -54.1 dBc (ff_cold), extracted EX_THD | met |
+| THD, 10 kHz, 20 mVpp, low range | -50 dBc | -54.1 dBc (ff_cold), extracted -52.7 dBc | met |
 | Same with the input 100 mV above and below `ref` | -40 dBc | -52.1 dBc (ss_cold, +100 mV) | met |
-| Same over 20 seeds at ff_cold and ss_cold, extracted | -40 dBc | EX_THDM | met |
-| Low pole with the input 100 mV below and above `ref` | 70 to 135 kHz | 86.1 to 127.5 kHz | met |
+| Same over 20 seeds at ff_cold and ss_cold, extracted | -40 dBc | -56.1 to -50.3 dBc over 40 runs (worst ff_cold) | met |
+| Low pole with the input 100 mV below and above `ref` | 70 to 135 kHz | 86.3 to 128.3 kHz | met |
 | z - `ref` at the operating point, 0 and ±100 mV of input DC | ±10 mV | 2.2 mV (ff_hot) | met |
-| Same, 20 seeds at tt, and at ss_hot and ff_hot | ±10 mV | -5.6 to 5.5 mV, -5.4 to 6.7 mV | met |
+| Same, 20 seeds at tt, and at ss_hot and ff_hot | ±10 mV | -3.7 to 5.2 mV, -3.5 to 6.4 mV | met |
 | Power-up from zero, low range, until z stays within 10 mV | 500 us | 426 us (ss_cold) | met |
 | Same with 100 mV of input DC, either sign | 500 us | 445 us (ss_cold) | met |
-| Same, high range, largest z - `ref` from 0.5 to 2 ms | 10 mV | 1.4 mV (ss_hot) | met |
-| Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV | 1000 us | 333 us (ss_hot) | met |
+| Same, high range, largest z - `ref` from 0.5 to 2 ms | 10 mV | 1.3 mV (ss_hot) | met |
+| Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV | 1000 us | 331 us (ss_hot) | met |
 | Same, high range, largest z - `ref` from 1 to 2 ms after release | 10 mV | 0.3 mV | met |
-| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 28.2 mV (ff_cold) / 5.5 mV | low range out of reach |
-| Range toggle with ±40 mV of input DC, until z stays within 10 mV | 20 us | 0.52 us (ff_hot) | met |
-| Phase margin of the servo loop, low / high range | 45 deg | 76.8 / 80.0 deg (ff_cold) | met |
+| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 28.2 mV (ff_cold) / 5.6 mV | low range out of reach |
+| Range toggle with ±40 mV of input DC, until z stays within 10 mV | 20 us | 0.51 us (ff_hot) | met |
+| Phase margin of the servo loop, low / high range | 45 deg | 76.8 / 79.9 deg (ff_cold) | met |
 
 The supply-step row is set by the bench's 2 pF load to ground: `out` must be charged through R1 while `ref` moves, and z follows that lag with gain b, about 19 mV at tt before anything else. Three recorded attempts and that analysis show it out of reach (`out_of_reach` in `signoff/thicap.toml`), and the pre-filtered servo gives the same figure. Over 10 seeds at ss_hot, power-up takes up to 557 us (656 us with -100 mV of input DC), because the servo crosses over at 0.9 kHz there; no row covers it yet, and `signoff/pending` lists it with the supply-step row.
 
@@ -68,7 +68,7 @@ The step bench reads the low pole from 1 mV steps and takes the ac pole again in
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Step pole against ac pole, low range | -1.72 % | -5.03 % | -0.61 % | -5.05 % | -0.41 % |
+| Step pole against ac pole, low range | -1.91 % | -5.15 % | -0.82 % | -5.22 % | -0.72 % |
 
 ![Response over the five corners, extracted](doc/response.png)
 
