@@ -167,30 +167,30 @@ Plots run, extracted, with each process corner's supply and passives swept over 
      - 85 C
      - 125 C
    * - tt, low / high (kHz)
-     - 90.0 / 377.5
-     - 93.6 / 383.6
-     - 95.7 / 386.5
-     - 99.7 / 390.1
-     - 102.0 / 390.9
+     - 89.1 / 376.0
+     - 92.4 / 382.0
+     - 94.5 / 384.9
+     - 98.2 / 388.4
+     - 100.5 / 389.2
    * - ss, low / high (kHz)
-     - 78.0 / 320.1
-     - 80.1 / 323.3
-     - 81.4 / 324.8
-     - 84.1 / 326.3
-     - 85.6 / 326.3
+     - 77.2 / 318.9
+     - 79.2 / 322.0
+     - 80.4 / 323.5
+     - 82.9 / 325.0
+     - 84.4 / 324.9
    * - ff, low / high (kHz)
-     - 105.5 / 450.4
-     - 110.8 / 460.2
-     - 113.9 / 465.0
-     - 119.4 / 471.1
-     - 122.5 / 473.0
+     - 104.3 / 448.5
+     - 109.4 / 458.3
+     - 112.3 / 462.9
+     - 117.5 / 468.9
+     - 120.6 / 470.6
 
 Response and stopband shelf
 ---------------------------
 
 .. image:: response.png
 
-Plots run, extracted. Above the z pole (1.0 to 1.7 MHz in the low range over the corners) the multiplication fades, and the buffer's output resistance (1.7 to 4.5 kOhm, 2.6 kOhm at tt) in series with C forms a divider with R1. Both figures are from the leaf-cell .ac of the model bench. The response therefore levels off from about 1 MHz to 20 MHz and falls again above, as C's impedance drops under that resistance. The specification sets no stopband row. The sampling rate behind the filter must place its aliases where this attenuation is enough.
+Plots run, extracted (the plot; the stopband table below is from the plots run of the layout before the servo redraw and has not been rerun). Above the z pole (1.0 to 1.7 MHz in the low range over the corners) the multiplication fades, and the buffer's output resistance (1.7 to 4.5 kOhm, 2.6 kOhm at tt) in series with C forms a divider with R1. Both figures are from the leaf-cell .ac of the model bench. The response therefore levels off from about 1 MHz to 20 MHz and falls again above, as C's impedance drops under that resistance. The specification sets no stopband row. The sampling rate behind the filter must place its aliases where this attenuation is enough.
 
 .. list-table::
    :header-rows: 1
