@@ -152,3 +152,131 @@ Power-up over mismatch at ss_hot
 --------------------------------
 
 Power-up over 10 seeds at ss_hot takes 405 to 557 us in the low range and 402 to 656 us with -100 mV of input DC (scratch run on this tree), against the 500 us that the rows hold at the five corners without mismatch. The approach to ``ref`` ends on the small-signal loop, whose crossover is 0.90 kHz at ss_hot against 1.36 kHz at tt and 1.92 kHz at ff_cold. The fine tails are a fixed current of about 3 to 3.7 nA over the corners, while the pairs' gm falls with temperature. A tail that rises with absolute temperature would hold the crossover and is the next step. It is listed as a note in ``signoff/pending``.
+
+Settling figures voided by rounded time
+---------------------------------------
+
+The servo benches first wrote their waveforms with 7 digits, and near the 20 ns range edge two time points printed alike. ``benches/zsettle.py`` refused the file (time not increasing), so the toggle rows had no value at ff_cold. The benches now write 12 digits.
+
+C over the largest MIM
+----------------------
+
+The kit allows at most 5625 um2 in one MIM device (MIM.g), and 81.6 by 81.6 um is 6659 um2. C is drawn as two plates of 81.6 by 40.8 um side by side, wired in parallel, and the top-level netlist lists the two halves.
+
+R1 contacts
+-----------
+
+R1 is drawn as four 19.38 um segments in series, with a dummy at each end. The end contacts of the segments add about 1 %: four segments simulate 20.20 kOhm at tt against 19.98 kOhm for one 77.5 um device. The top-level netlist lists the four segments, so the schematic simulates what is drawn.
+
+Pins that met in the routing channel
+------------------------------------
+
+The first top-level layout placed the upper row without regard to the lower row's pins. Two Metal2 risers of ``out`` ended 0.04 um apart in the channel and broke M2.b (KLayout DRC of the top level). Each upper block now moves right in 0.5 um steps until none of its risers comes within 1 um of a lower riser whose span it shares, including risers of the same net.
+
+Generator widths
+----------------
+
+Magic's IHP transistor generator takes w as the width of one finger, while the netlists give the total width. The block scripts pass w/nf, and LVS of each block confirms the totals.
+
+Crossings outside the locked corners
+------------------------------------
+
+The passives at their slow (wcs) and fast (bcs) corners against typical transistors, at -40 C and 125 C with 3.3 V, and fast transistors at 125 C with 3.0 V, were run once with every bench (``make crossing``, configuration ``benches/crossing.toml``, schematic netlists of this tree). Worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst at a crossing
+   * - -3 dB frequency, low range
+     - 70 to 135 kHz
+     - 75.6 kHz (tt_wcs_cold), 124.0 kHz (tt_bcs_hot)
+   * - -3 dB frequency, high range
+     - 300 to 520 kHz
+     - 319.3 kHz (tt_wcs_cold), 469.8 kHz (tt_bcs_hot)
+   * - Same, low range, ±100 mV of input DC
+     - 70 to 135 kHz
+     - 84.6 kHz (tt_wcs_cold), 130.9 kHz (tt_bcs_hot)
+   * - Pole from a transient, low and high range
+     - 70 to 135 and 300 to 520 kHz
+     - 72.7 and 318.2 kHz (tt_wcs_cold), 122.7 and 472.8 kHz (tt_bcs_hot)
+   * - THD, 10 kHz, 20 mVpp, low range
+     - -40 dBc
+     - -43.8 dBc (tt_wcs_cold)
+   * - Noise, 1 kHz to 1 MHz, low range
+     - 80 uVrms
+     - 39.5 uVrms (tt_wcs_hot)
+   * - Peaking and overshoot
+     - 1 dB and 10 %
+     - 0.044 dB and 4.3 % (tt_wcs_cold)
+   * - Settling after a toggle
+     - 20 us
+     - 1.85 us (tt_wcs_hot)
+   * - Phase margin, multiplier and servo loops
+     - 45 deg
+     - 79.5 deg (tt_bcs_cold) and 84.6 deg (tt_bcs_hot)
+   * - Servo: power-up, low range, and with ±100 mV of input DC
+     - 500 us
+     - 328 us (tt_wcs_hot) and 487 us (tt_bcs_cold)
+   * - Servo: power-up, high range, \|z - ``ref``\| from 0.5 to 2 ms
+     - 10 mV
+     - 12.3 mV (tt_bcs_cold), misses as at the corners
+   * - Servo: overload recovery, low range
+     - 1000 us
+     - 448 us (tt_wcs_hot)
+   * - Servo: overload, high range, \|z - ``ref``\| from 1 to 2 ms
+     - 10 mV
+     - 36.9 mV (tt_wcs_hot), misses as at the corners
+   * - Servo: supply step, low / high range
+     - 20 mV
+     - 26.7 mV (tt_bcs_cold), misses as at the corners / 5.8 mV
+   * - Servo: toggle with ±40 mV of input DC
+     - 20 us
+     - 0.99 us (ff_hot_3v0)
+
+Nothing misses at a crossing that does not also miss at a locked corner, so no crossing is added as a row. The thinnest margin is the power-up with 100 mV of input DC at tt_bcs_cold, 487 us against 500 us.
+
+Gate stress at 3.6 V
+--------------------
+
+The filter was run at 3.6 V with the kit's safe-operating-area check on (``make soa``, configuration ``benches/soa.toml``: toggle and start-up benches at tt and at ff_cold, SWSOA = 1). The sg13_hv model cards warn above 3.0 V on gate-source, gate-drain, gate-bulk and drain-source, and above 1.6 V on the bulk junctions. ngspice prints the warnings without a time, and the operating-point iterations print values of several volts that no converged solution reaches, so we read the converged operating point at 3.6 V and compared each kind of warning with the SG13G2 Process Specification (Rev. 1.2), Sections 2.4 and 2.5 (HV-NMOS and HV-PMOS):
+
+- Gate oxide. The process specification allows VGS up to 3.3 V at 27 C for the HV devices. The range inverters (Ip1, In1, Ip2, In2) swing their gates rail to rail, so one device of each sees 3.6 V. The range switches Msw and Mswa (gate on ``hi`` at 0 V, well on vdd) and the finger switches Mon and Moff (gate on ``hi`` or ``hi_b`` at 3.6 V, bulk on vss) see 3.6 V from gate to bulk, and Mon 3.04 V from gate to source in the high range. These warnings are real: the supply range is the specification's, so no circuit change is made, and the stress is stated in the README.
+- Drain-source. Up to 3.6 V, where the process specification gives a drain-source breakdown of at least 5.3 V (BVDSSNHV045, BVDSSPHV04). Not a real stress.
+- Bulk junctions. Up to 3.6 V against a card limit of 1.6 V, where the process specification gives a junction breakdown of 12 V (BVNPWhv, BVPNWhv). Not a real stress.
+
+Model
+-----
+
+The real-number model (``model/thicap.sv``) takes its parameters at each corner from the leaf cells and the kit's devices (``model/leaf.sp``, ``model/leaf_dc.sp``, ``model/devices.sp``). The failures below were met while it was built. Figures marked model bench come from ``signoff sim signoff/thicap.toml model`` at the five corners on this tree.
+
+Ringing of the fast states
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first step used the trapezoidal rule for all three states. With r_o = 0 and the z pole far above the step rate, as in the testbench's plain RC, a range change left an undamped alternation of one step, which read -64.5 dBc of THD on a linear filter. The z pole and the r_o*C corner now take backward Euler, which damps them at any step. The main pole keeps the trapezoidal rule, and the poles at tt moved by less than 0.1 %.
+
+One sample too many
+~~~~~~~~~~~~~~~~~~~
+
+SystemVerilog's int' cast rounds, and the analyser added 0.5 before it, so a window of 10,000 steps took 10,001. Every harmonic then read about 1.2e-7 V of leakage, which is -88 dBc on a linear filter. The window now rounds once.
+
+Model without the servo
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model, as the thicap architecture (Model) writes it, had no servo. At tt it read -56.2 dBc of THD at 20 mVpp against -48.3 dBc from the transistors, and the largest input at -40 dBc came out near 128 mVpp. A transistor run with the servo's gate held still gave -56.3 dBc (scratch run), so the model's static path was right and the servo's detectors add the rest. The servo now is in the model as its static current against z, taken from the leaf cells, on a 3.8 to 5.2 pF node (leaf-cell .ac over the corners) that steers x through the auxiliary pair. That closes part of the gap: the model bench gives thd_gap_low_db of -4.1 to -5.6 dB at the five corners. The rest is the lag of the detector mirrors, which run at tens of pA (design review, MR-1), and the model's THD and dynamic range are therefore optimistic. The datasheet gives the transistors' figures beside them.
+
+Input DC and the model's pole
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 100 mV of input DC the model's low pole read 7.8 % under the transistors at tt, because the cubic was taken at balance (design review, MR-2). The cubic is now fitted with the input 100 mV above and below ``ref`` as well. That fit at first ran in the same deck as the other leaf runs, and at ss_cold its high-range sweep fell back to a transient operating point at every step and ran past the bench's 10 minutes. It is now a deck of its own, run once a range, with an operating point before each sweep and a 0.5 mV grid: 2 to 3 s at ss_cold. The model bench gives pole_err_low_dcp100_pct and pole_err_low_dcm100_pct within ±0.25 %.
+
+Icarus and strings
+~~~~~~~~~~~~~~~~~~
+
+Icarus Verilog 13 compared a byte of a string with a one-character literal wrongly, crashed on a queue of strings in an automatic task, and would not take an array element as the first argument of $sscanf. Verilator returned -1, not 2, from a $sscanf whose third conversion met the end of the line. The parameter loader therefore splits each line by character codes into a fixed array and checks each value token itself, and both simulators give identical figures (simulators_worst_ratio = 0 at every corner).
+
+R1 ring metal
+-------------
+
+Our own wide-metal script (``layout/rules/widespace.py``) found four 0.2 um slots in Metal1 around R1, where M1.e asks for 0.22 um beside a line wider than 0.3 um. The Metal1 that ``layout/passives.tcl`` drew over the guard ring sat 0.2 um outside the rppd generator's own 0.16 um ring metal, over runs of 6.6 to 19.5 um. The kit's KLayout DRC of the drawn filter passed with them in place. Each slot lies inside one merged polygon, between the two ring metals and the dummy straps that join them. The ring metal now reaches inwards over the generator's, and the script gives no violation, with 0.25 um as the smallest Metal1 space beside a wide line.
