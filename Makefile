@@ -26,11 +26,6 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@! grep -q 'IS MISSING' $@ || { echo "$@: xschem left a symbol out" >&2; rm -f $@; exit 1; }
 
-# The servo is a hand-written subcircuit
-build/thicap_servo.spice: netlist/thicap_servo.spice
-	@mkdir -p build
-	cp $< $@
-
 # Whole filter in one file
 build/thicap.spice: netlist/thicap.spice $(NETLISTS)
 	cat $^ > $@

@@ -75,6 +75,17 @@ Vrefsh refsrcsh 0 'vdd/2'
 Rrefsh refsrcsh refsh 100
 Xsuph insh outsh refsh ibsh rangesh vddsh vss thicap
 
+* OPERATING POINT
+* On some mismatch draws at ss_cold Newton misses the settled servo, and
+* ngspice's transient fallback then leaves z hundreds of millivolts off. The
+* settled state is z and the pre-filter at ref and s at the input's DC.
+.nodeset v(xlow.xloop.z)={vdd/2} v(xlow.xloop.xservo.zf)={vdd/2} v(xlow.s)={vdd/2}
+.nodeset v(xhigh.xloop.z)={vdd/2} v(xhigh.xloop.xservo.zf)={vdd/2} v(xhigh.s)={vdd/2}
+.nodeset v(xlowm.xloop.z)={vdd/2} v(xlowm.xloop.xservo.zf)={vdd/2} v(xlowm.s)={vdd/2-0.1}
+.nodeset v(xlowp.xloop.z)={vdd/2} v(xlowp.xloop.xservo.zf)={vdd/2} v(xlowp.s)={vdd/2+0.1}
+.nodeset v(xsupl.xloop.z)={vdd/2} v(xsupl.xloop.xservo.zf)={vdd/2} v(xsupl.s)={vdd/2}
+.nodeset v(xsuph.xloop.z)={vdd/2} v(xsuph.xloop.xservo.zf)={vdd/2} v(xsuph.s)={vdd/2}
+
 .control
 save outl outh outm outp refl refh refm refp xlow.xloop.z xhigh.xloop.z xlowm.xloop.z xlowp.xloop.z outsl outsh
 op

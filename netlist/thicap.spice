@@ -1,6 +1,5 @@
 * thicap top level
-* Hand-written. Four leaf cells come from the xschem schematics in xschem/, the
-* servo from its hand-written subcircuit beside this file.
+* Hand-written. The five leaf cells come from the xschem schematics in xschem/.
 
 .subckt thicap in out ref ibias range vdd vss
 Xloop in out out s s ref ibias range vdd vss thicap_loop
