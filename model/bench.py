@@ -24,13 +24,16 @@ AGREEMENT = {
     "largest_low_vpp": ("relative", 1e-3),
 }
 
-LEAF = ["a1", "a2", "a3", "w0", "ro", "fz", "cx", "gz", "cs", "gw_low", "gw_high",
+LEAF = ["a1", "a2", "a3", "w0", "ro", "fz", "cx", "gz", "cs", "czs", "gw_low", "gw_high",
         "a1p", "a2p", "a3p", "a1m", "a2m", "a3m"]
 PARAMETER_OF_LEAF = {"a1": "a1", "a2": "a2", "a3": "a3", "w0": "w0", "ro": "r_o", "fz": "f_z", "cx": "c_x",
-                     "gz": "g_z", "cs": "c_s", "a1p": "a1_p100", "a2p": "a2_p100", "a3p": "a3_p100",
+                     "gz": "g_z", "cs": "c_s", "czs": "c_zs", "a1p": "a1_p100", "a2p": "a2_p100", "a3p": "a3_p100",
                      "a1m": "a1_m100", "a2m": "a2_m100", "a3m": "a3_m100"}
 GATE_STEP = 20e-3         # auxiliary gate swing of the leaf deck, -10 mV to +10 mV
 SERVO_GRID = [round(-0.25 + 0.01 * k, 10) for k in range(51)]
+SEPARATION = 0.01         # largest error of fine plus fast against both swept together, of full scale
+MIRROR_BAND = (1e3, 20e3)  # the tone and its second harmonic
+MIRROR_TOLERANCE = 0.1    # magnitude against a single pole
 SOURCE_OHM = 1e3          # bench source resistance
 LOAD_FARAD = 2e-12        # bench load
 
@@ -98,7 +101,7 @@ def disagreement(first, second, limits=AGREEMENT):
 
 
 def read_table(path):
-    """Two columns of numbers under one header line, as ngspice's wrdata writes them."""
+    """Columns of numbers under one header line, as ngspice's wrdata writes them."""
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     lines = path.read_text().splitlines()
@@ -116,9 +119,16 @@ def read_table(path):
     return rows
 
 
-def sweep_points(rows):
-    """(z, current) pairs of the servo sweep in rising z. The deck sweeps downwards."""
-    points = [(z, current) for _, z, current in rows]
+def sweep_points(rows, column):
+    """(input, current) pairs of a detector sweep in rising input, from the table's input column (1 for z,
+    2 for zf) and its last column. The deck sweeps out from balance one way and then from balance again the
+    other way, which shows as a second row with the first row's sweep value."""
+    if any(len(row) < max(column + 2, 3) for row in rows):
+        raise BenchError(f"detector sweep: fewer columns than the input in column {column} and a current")
+    points = [(row[column], row[-1]) for row in rows]
+    restart = next((k for k in range(1, len(rows)) if rows[k][0] == rows[0][0]), None)
+    if restart is not None:
+        points = points[restart:][::-1] + points[1:restart]
     if len(points) > 1 and points[0][0] > points[-1][0]:
         points.reverse()
     return points
@@ -128,9 +138,9 @@ def resample(points, grid):
     """Linear interpolation of (x, y) points, x rising, onto the grid, which they must span."""
     xs = [x for x, _ in points]
     if any(b <= a for a, b in zip(xs, xs[1:])):
-        raise BenchError("servo sweep: z does not rise with x")
+        raise BenchError("detector sweep: the input does not rise monotonically")
     if grid[0] < xs[0] or grid[-1] > xs[-1]:
-        raise BenchError(f"servo sweep covers z from {xs[0]:.3f} to {xs[-1]:.3f} V, short of the table")
+        raise BenchError(f"detector sweep covers {xs[0]:.3f} to {xs[-1]:.3f} V, short of the table")
     values, index = [], 0
     for x in grid:
         while xs[index + 1] < x:
@@ -140,16 +150,100 @@ def resample(points, grid):
     return values
 
 
+def detector_tables(both, fast, fine, grid=SERVO_GRID):
+    """Fine and fast tables on the grid from the three detector sweeps.
+
+    fast holds zf at ref and fine holds z at ref, so their sum counts the current at balance twice; the fast
+    table gives it up. The sum must then match the sweep of both inputs together."""
+    both, fast, fine = (resample(points, grid) for points in (both, fast, fine))
+    middle = grid.index(0.0)
+    fast = [current - fast[middle] for current in fast]
+    scale = max(abs(current) for current in both)
+    if scale <= 0.0:
+        raise BenchError("detector sweep: no current into s")
+    error = max(abs(together - (a + b)) for together, a, b in zip(both, fine, fast))
+    if error > SEPARATION * scale:
+        raise BenchError(f"detector sweep: fine plus fast misses both inputs together by {error:.3g} A "
+                         f"({100 * error / scale:.2f} % of full scale)")
+    return fine, fast
+
+
+def prefilter_pole_hz(rows):
+    """-3 dB frequency of the gain from z to zf, (frequency, gain) rows rising in frequency, interpolated on
+    log frequency. The pre-filter passes DC, so the gain starts near 1."""
+    if len(rows) < 2:
+        raise BenchError("pre-filter response: fewer than two points")
+    if any(len(row) != 2 for row in rows):
+        raise BenchError("pre-filter response: rows are not (frequency, gain)")
+    level = 1.0 / math.sqrt(2.0)
+    frequency, gain = zip(*rows)
+    if any(b <= a for a, b in zip(frequency, frequency[1:])) or frequency[0] <= 0.0:
+        raise BenchError("pre-filter response: frequency does not rise from above 0")
+    if not level < gain[0] <= 1.01:
+        raise BenchError(f"pre-filter response starts at a gain of {gain[0]:.4g}, not near 1")
+    for k in range(1, len(rows)):
+        if gain[k] < level:
+            share = (gain[k - 1] - level) / (gain[k - 1] - gain[k])
+            return math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1]))
+    raise BenchError(f"pre-filter response: no -3 dB point below {frequency[-1]:.4g} Hz")
+
+
+def mirror_pole_hz(rows, band=MIRROR_BAND):
+    """Pole of the mirrors behind the detectors, from (frequency, real, imaginary) rows of the current into s per
+    volt on the detectors' input. Least squares of tan(lag) = f/f_mirror over the band, which must also match the
+    magnitude of a single pole."""
+    if any(len(row) != 3 for row in rows):
+        raise BenchError("mirror response: rows are not (frequency, real, imaginary)")
+    points = [(f, complex(re, im)) for f, re, im in rows if band[0] <= f <= band[1]]
+    if len(points) < 3:
+        raise BenchError(f"mirror response: fewer than three points from {band[0]:g} to {band[1]:g} Hz")
+    if points[0][1].real <= 0.0:
+        raise BenchError("mirror response: the current into s does not rise with the detectors' input")
+    lags = [-math.atan2(value.imag, value.real) for _, value in points]
+    if not all(0.0 < lag < math.pi / 2 for lag in lags):
+        raise BenchError("mirror response: the phase is not a lag of less than 90 degrees across the band")
+    inverse = sum(f * math.tan(lag) for (f, _), lag in zip(points, lags)) / sum(f * f for f, _ in points)
+    pole = 1.0 / inverse
+    first_f, first = points[0]
+    for f, value in points[1:]:
+        expected = math.sqrt((1.0 + (first_f / pole) ** 2) / (1.0 + (f / pole) ** 2))
+        if abs(abs(value) / abs(first) / expected - 1.0) > MIRROR_TOLERANCE:
+            raise BenchError(f"mirror response at {f:.4g} Hz is {abs(value) / abs(first):.4g} of its value at "
+                             f"{first_f:.4g} Hz, not the {expected:.4g} of a pole at {pole:.4g} Hz")
+    return pole
+
+
+def servo_parameters(folder, suffix):
+    """Pre-filter pole, mirror pole and detector tables of one range ("l" or "h") from the leaf deck's files."""
+    sweeps = {part: read_table(folder / f"detector_{part}_{suffix}.txt") for part in ("both", "fast", "fine")}
+    fine, fast = detector_tables(sweep_points(sweeps["both"], 1), sweep_points(sweeps["fast"], 1),
+                                 sweep_points(sweeps["fine"], 2))
+    return {"f_pre": prefilter_pole_hz(read_table(folder / f"prefilter_{suffix}.txt")),
+            "f_mirror": mirror_pole_hz(read_table(folder / f"mirror_{suffix}.txt")),
+            "fine": fine, "fast": fast}
+
+
 # PARAMETERS
 def parameters(leaf, passives, servo):
+    """The model's parameter table. servo holds, for each range ("l" and "h"), the pre-filter's pole f_pre,
+    the mirrors' pole f_mirror and the fine and fast detector tables."""
     table = {"r_s": SOURCE_OHM, "r1": passives["r1_ohm"], "c": passives["c_farad"], "c_l": LOAD_FARAD}
     for range_name, suffix in (("low", "l"), ("high", "h")):
         for leaf_name, name in PARAMETER_OF_LEAF.items():
             table[f"{range_name}.{name}"] = leaf[f"{leaf_name}_{suffix}"]
         gain = (leaf[f"gw_high_{suffix}"] - leaf[f"gw_low_{suffix}"]) / GATE_STEP
         table[f"{range_name}.k_g"] = -gain / leaf[f"a1_{suffix}"]
-    for index, current in enumerate(servo):
-        table[f"servo.i{index:02d}"] = current
+        for name in ("f_pre", "f_mirror"):
+            if name not in servo[suffix]:
+                raise BenchError(f"{range_name} range: no {name}")
+            table[f"{range_name}.{name}"] = servo[suffix][name]
+    for range_name, suffix in (("low", "l"), ("high", "h")):
+        for part in ("fine", "fast"):
+            values = servo[suffix].get(part, [])
+            if len(values) != len(SERVO_GRID):
+                raise BenchError(f"{range_name} {part} table has {len(values)} points, not {len(SERVO_GRID)}")
+            for index, current in enumerate(values):
+                table[f"{range_name}.{part}.i{index:02d}"] = current
     return table
 
 
@@ -247,7 +341,7 @@ def main():
                        (".param highrange=0", f".param highrange={level}"), f"leaf_dc_{suffix}")
         leaf.update({f"{name}_{suffix}": value for name, value in levels.items()})
     leaf = require(leaf, [f"{name}_{suffix}" for name in LEAF for suffix in "lh"], "the leaf decks")
-    servo = resample(sweep_points(read_table(folder / "servo_current.txt")), SERVO_GRID)
+    servo = {suffix: servo_parameters(folder, suffix) for suffix in "lh"}
     passives = require(spice(MODEL / "devices.sp", folder, header, netlist, root), ["r1_ohm", "c_farad"], "devices.sp")
     table = parameters(leaf, passives, servo)
     parameter_file = folder / "thicap.params"
@@ -284,6 +378,10 @@ def main():
         "pole_err_low_dcp100_pct": pole_error_pct(first["pole_low_dcp100_hz"], filter_ac["f3db_low_dcp100_khz"]),
         "pole_err_low_dcm100_pct": pole_error_pct(first["pole_low_dcm100_hz"], filter_ac["f3db_low_dcm100_khz"]),
         "largest_low_mvpp": 1e3 * first["largest_low_vpp"],
+        "prefilter_low_khz": servo["l"]["f_pre"] / 1e3,
+        "prefilter_high_khz": servo["h"]["f_pre"] / 1e3,
+        "mirror_low_khz": servo["l"]["f_mirror"] / 1e3,
+        "mirror_high_khz": servo["h"]["f_mirror"] / 1e3,
         "filter_noise_low_uvrms": noise["noise_low_uvrms"],
         "simulators_worst_ratio": deviation / limit,
     }

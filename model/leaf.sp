@@ -1,4 +1,4 @@
-* thicap model leaf cells: transfer, z pole, input capacitance and buffer output resistance in both ranges
+* thicap model leaf cells: transfer, z pole, input capacitance, buffer output resistance and servo detectors in both ranges
 
 * SUPPLIES
 Vdd vdd 0 'vdd'
@@ -97,6 +97,37 @@ Xbufoh zoh woh vdd vss thicap_buf
 Xbiasoh iboh refoh rangeoh bpoh vcoh hioh hiboh vdd vss thicap_bias
 Xservooh zoh refoh goh iboh bpoh vcoh hioh hiboh vdd vss thicap_servo
 
+* DETECTORS
+* The servo cell alone in each range, with z forced from ref by Vzd and the
+* pre-filter output zf forced to ref + e*(z - ref) + Vzfd. e = 1 sweeps both
+* detector inputs together, e = 0 each on its own. Vtied ties the cell's
+* inner node zf to zfd, where the control script can name it. The servo's
+* output is held at the closed-loop gate voltage, as in the held copies. The
+* ac source on zf gives the lag of the mirrors behind the fine pairs.
+Ibdl vdd ibdl 10u
+Rrefdl refsrc refdl 100
+Vrdl rgdl 0 0
+Rrdl rgdl rangedl 1k
+Vzdl zdl refdl dc 0
+Vgdl gdl 0 dc 0
+Xbiasdl ibdl refdl rangedl bpdl vcdl hidl hibdl vdd vss thicap_bias
+Xservodl zdl refdl gdl ibdl bpdl vcdl hidl hibdl vdd vss thicap_servo
+Ezfdl ezfdl refdl zdl refdl 1
+Vzfdl zfdl ezfdl dc 0 ac 1
+Vtiedl xservodl.zf zfdl dc 0
+
+Ibdh vdd ibdh 10u
+Rrefdh refsrc refdh 100
+Vrdh rgdh 0 'vdd'
+Rrdh rgdh rangedh 1k
+Vzdh zdh refdh dc 0
+Vgdh gdh 0 dc 0
+Xbiasdh ibdh refdh rangedh bpdh vcdh hidh hibdh vdd vss thicap_bias
+Xservodh zdh refdh gdh ibdh bpdh vcdh hidh hibdh vdd vss thicap_servo
+Ezfdh ezfdh refdh zdh refdh 1
+Vzfdh zfdh ezfdh dc 0 ac 1
+Vtiedh xservodh.zf zfdh dc 0
+
 .control
 save all
 
@@ -114,6 +145,7 @@ foreach r l h
   let gate = v(sc$r)
   alter vg$r dc = $&gate
   alter vgo$r dc = $&gate
+  alter vgd$r dc = $&gate
 end
 
 * DC LEVELS AT x = 0
@@ -181,23 +213,68 @@ foreach r l h
   alter vg$r dc = $gate
 end
 
-* SERVO CURRENT AGAINST Z
-* The servo's output is held at the closed-loop gate voltage while x moves z
-* over +-0.3 V or more. The current that it pushes into s is the current in
-* the gate source. The table goes to a file for the bench to resample. The
-* sweep runs downwards, because at ff_cold the operating point at -60 mV,
-* taken first, did not converge.
-dc Vxl 60m -60m -1m
-let zdev = v(zl) - v(refl)
-let current = i(vgl)
+* DETECTOR LAW
+* The current that the servo pushes into s is the current in the gate
+* source. Each sweep goes to a file for the bench to split and resample:
+* both inputs together, then z with zf at ref (fast detectors) and zf with z
+* at ref (fine detectors). Each runs out from balance, first up and then
+* down, because a sweep that began at either end fell back to a transient
+* operating point at ss_cold or ff_cold.
 set wr_singlescale
+foreach r l h
+  alter @ezfd{$r}[gain] = 1
+  set wr_vecnames
+  dc Vzd$r 0 0.3 5m
+  let zdev = v(zd$r) - v(refd$r)
+  let zfdev = v(zfd$r) - v(refd$r)
+  let current = i(vgd$r)
+  wrdata detector_both_{$r}.txt zdev zfdev current
+  unset wr_vecnames
+  set appendwrite
+  dc Vzd$r 0 -0.3 -5m
+  let zdev = v(zd$r) - v(refd$r)
+  let zfdev = v(zfd$r) - v(refd$r)
+  let current = i(vgd$r)
+  wrdata detector_both_{$r}.txt zdev zfdev current
+  unset appendwrite
+  alter @ezfd{$r}[gain] = 0
+  set wr_vecnames
+  dc Vzd$r 0 0.3 5m
+  let zdev = v(zd$r) - v(refd$r)
+  let zfdev = v(zfd$r) - v(refd$r)
+  let current = i(vgd$r)
+  wrdata detector_fast_{$r}.txt zdev zfdev current
+  unset wr_vecnames
+  set appendwrite
+  dc Vzd$r 0 -0.3 -5m
+  let zdev = v(zd$r) - v(refd$r)
+  let zfdev = v(zfd$r) - v(refd$r)
+  let current = i(vgd$r)
+  wrdata detector_fast_{$r}.txt zdev zfdev current
+  unset appendwrite
+  set wr_vecnames
+  dc Vzfd$r 0 0.3 5m
+  let zdev = v(zd$r) - v(refd$r)
+  let zfdev = v(zfd$r) - v(refd$r)
+  let current = i(vgd$r)
+  wrdata detector_fine_{$r}.txt zdev zfdev current
+  unset wr_vecnames
+  set appendwrite
+  dc Vzfd$r 0 -0.3 -5m
+  let zdev = v(zd$r) - v(refd$r)
+  let zfdev = v(zfd$r) - v(refd$r)
+  let current = i(vgd$r)
+  wrdata detector_fine_{$r}.txt zdev zfdev current
+  unset appendwrite
+end
 set wr_vecnames
-wrdata servo_current.txt zdev current
 
 * SMALL-SIGNAL RESPONSE
 * The z pole is where the transfer from p to w has fallen by 3 dB. The
 * buffer's output resistance is read at 100 kHz, where the filter's pole
-* current flows through it.
+* current flows through it, and so is the capacitance from z into the held
+* servo output, mostly the auxiliary pair's gate to drain. There the
+* servo's own current is some fifty times smaller.
 ac dec 50 1k 100meg
 let k100 = 100
 let ok = 0
@@ -228,7 +305,22 @@ foreach r l h
   let cx_$r = abs(imag(i(vx$r)[k100]))/(2*pi*100k)
   let ro_$r = real(v(wo$r)[k100])
   let ro1k_$r = real(v(wo$r)[0])
-  print fz_$r a1ac_$r cx_$r ro_$r ro1k_$r
+  let czs_$r = imag(i(vg$r)[k100]/v(z$r)[k100])/(2*pi*100k)
+  print fz_$r a1ac_$r cx_$r ro_$r ro1k_$r czs_$r
+end
+
+* PRE-FILTER AND MIRROR LAG
+* The gain from z to the fine detectors' input zf, and the current into s
+* per volt on zf, go to files, where the bench finds the pre-filter's pole
+* and the mirrors' pole. z and zf stay at ref in the detector copies, as
+* left by the last sweep.
+foreach r l h
+  let prefilter = mag(v(xservo{$r}.zf)/v(z$r))
+  wrdata prefilter_{$r}.txt prefilter
+  let admittance = i(vgd$r)/(v(zfd$r) - v(refd$r))
+  let real_part = real(admittance)
+  let imaginary_part = imag(admittance)
+  wrdata mirror_{$r}.txt real_part imaginary_part
 end
 
 * SERVO NODE CAPACITANCE

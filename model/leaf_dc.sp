@@ -42,6 +42,12 @@ Xbufcm zcm wcm vdd vss thicap_buf
 Xbiascm ibcm refcm rangecm bpcm vccm hicm hibcm vdd vss thicap_bias
 Xservocm zcm refcm scm ibcm bpcm vccm hicm hibcm vdd vss thicap_servo
 
+* Newton missed the settled servo at tt and fell back to a transient
+* operating point, so the closed copies start from their settled state: z and
+* the pre-filter at ref, and s at the input's DC.
+.nodeset v(zcl)={vdd/2} v(xservocl.zf)={vdd/2} v(scl)={vdd/2+0.1}
+.nodeset v(zcm)={vdd/2} v(xservocm.zf)={vdd/2} v(scm)={vdd/2-0.1}
+
 * SERVO HELD
 * Cw is the estimated wire load of out and p that the schematic carries, so
 * that it joins C_x.
@@ -88,6 +94,7 @@ foreach level 0.1 -0.1
     quit 1
   end
   alter vgl dc = $gate
+  alter vxl dc = $level
   op
   let start = $level - 20m
   let stop = $level + 20m

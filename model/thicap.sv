@@ -22,20 +22,25 @@ module thicap #(
   // The transconductor, triode and buffer are the cubic, with the z pole as a
   // single lag. A1, A2, A3, v_w0, r_o, f_z and C_x belong to each range.
   //
-  // The offset servo senses z, which moves by z = g_z/A1*(v_w0 - v_w), and
-  // pushes its current I_s(z) into the node s, whose step k_g*s adds to x
-  // through the auxiliary pair:
+  // The offset servo senses z, which moves by z = g_z/A1*(v_w0 - v_w). Its
+  // fine detectors see z through the pre-filter, a first-order low-pass with
+  // its pole at f_pre, and its fast detectors see z itself. Both currents
+  // reach the node s through the same mirrors, which lag with a pole at
+  // f_mirror. The step k_g*s adds to x through the auxiliary pair, whose
+  // gate-drain capacitance C_zs couples z into s as well:
   //
-  //   C_s*ds/dt = I_s(z)
+  //   dz_f/dt = 2*pi*f_pre*(z - z_f)
+  //   di_m/dt = 2*pi*f_mirror*(I_fine(z_f) + I_fast(z) - i_m)
+  //   C_s*ds/dt = i_m + C_zs*dz/dt
   //
-  // I_s is a table over z = -0.25 V to +0.25 V in 10 mV steps, held at its
-  // end values beyond, where the detector tails saturate. The clamps on s are
-  // left out, so s is good for the small swings of normal operation, not for
-  // overload. The table is static, while the detector mirrors run at tens of
-  // pA and lag at 10 kHz, which this leaves out, so the model's harmonics at
-  // 10 kHz are lower than the transistors'. g_z, k_g and C_s belong to each
-  // range. The model starts from the
-  // operating point of its first input sample, with the servo settled.
+  // I_fine and I_fast are tables over -0.25 V to +0.25 V in 10 mV steps,
+  // held at their end values beyond, where the detector tails saturate. The
+  // clamps on s are left out, so s is good for the small swings of normal
+  // operation, not for overload. The mirror pole is taken at the standing
+  // current, while the real one moves with the signal. g_z, k_g, C_s, C_zs,
+  // f_pre, f_mirror and both tables belong to each range. The model starts
+  // from the operating point of its first input sample, with the servo
+  // settled.
   //
   // A1, A2 and A3 are also given with the input 100 mV above and below ref,
   // where the servo runs both pairs unbalanced and the gain falls. The cubic
@@ -44,17 +49,21 @@ module thicap #(
   // PARAMETERS
   real r_s, r1, c, c_l;
   real a1[2], a2[2], a3[2], w0[2], r_o[2], f_z[2], c_x[2];
-  real g_z[2], k_g[2], c_s[2];
+  real g_z[2], k_g[2], c_s[2], c_zs[2], f_pre[2], f_mirror[2];
   real a1_p[2], a2_p[2], a3_p[2];         // with the input 100 mV above ref
   real a1_m[2], a2_m[2], a3_m[2];         // and 100 mV below
   localparam int SERVO_POINTS = 51;
   localparam real SERVO_LOW = -0.25;
   localparam real SERVO_STEP = 0.01;
-  real servo_table[SERVO_POINTS];
+  real fine_table[2][SERVO_POINTS];      // fine detectors against z_f
+  real fast_table[2][SERVO_POINTS];      // fast detectors against z
 
   // STATE
   real v_c;                              // across C, v_out - v_b
   real v_w;                              // buffer output before r_o
+  real v_z;                              // z from its operating point
+  real v_zf;                             // pre-filter output
+  real i_m;                              // detector current behind the mirrors
   real v_s;                              // servo output from its operating point
   real v_in_last;
   bit  loaded = 0;
@@ -68,26 +77,35 @@ module thicap #(
     return middle + (plus - minus) / 0.2 * held + (plus + minus - 2.0 * middle) / 0.02 * held * held;
   endfunction
 
-  function automatic real servo_current(input real z);
-    real place, share;
+  // Detector current of one range at input v, linear between the table
+  // points. fine picks the fine table, else the fast one.
+  function automatic real detector(input int k, input bit fine, input real v);
+    real place, share, below_value, above_value;
     int  below;
-    place = (z - SERVO_LOW) / SERVO_STEP;
-    if (place <= 0.0) return servo_table[0];
-    if (place >= SERVO_POINTS - 1) return servo_table[SERVO_POINTS - 1];
-    below = int'($floor(place));
-    share = place - below;
-    return servo_table[below] + share * (servo_table[below + 1] - servo_table[below]);
+    place = (v - SERVO_LOW) / SERVO_STEP;
+    below = place <= 0.0 ? 0 : (place >= SERVO_POINTS - 1 ? SERVO_POINTS - 2 : int'($floor(place)));
+    share = place <= 0.0 ? 0.0 : (place >= SERVO_POINTS - 1 ? 1.0 : place - below);
+    below_value = fine ? fine_table[k][below] : fast_table[k][below];
+    above_value = fine ? fine_table[k][below + 1] : fast_table[k][below + 1];
+    return below_value + share * (above_value - below_value);
   endfunction
 
   // PARAMETER FILE
   // One "name value" pair a line; # starts a comment. Every name must be
   // given exactly once, and anything else stops the simulation.
-  localparam int RANGE_NAMES = 16;
-  localparam int NAMES = 4 + 2 * RANGE_NAMES + SERVO_POINTS;
+  localparam int RANGE_NAMES = 19;
+  localparam int TABLES = 4 + 2 * RANGE_NAMES;          // index of the first table point
+  localparam int NAMES = TABLES + 4 * SERVO_POINTS;
 
   function automatic string name_of(input int index);
     string range_name;
-    if (index >= 4 + 2 * RANGE_NAMES) return $sformatf("servo.i%02d", index - 4 - 2 * RANGE_NAMES);
+    int point;
+    if (index >= TABLES) begin
+      point = index - TABLES;
+      range_name = point >= 2 * SERVO_POINTS ? "high." : "low.";
+      return $sformatf("%s%s.i%02d", range_name, point % (2 * SERVO_POINTS) >= SERVO_POINTS ? "fast" : "fine",
+                       point % SERVO_POINTS);
+    end
     if (index >= 4) begin
       range_name = index >= 4 + RANGE_NAMES ? "high." : "low.";
       case ((index - 4) % RANGE_NAMES)
@@ -101,11 +119,14 @@ module thicap #(
         7: return {range_name, "g_z"};
         8: return {range_name, "k_g"};
         9: return {range_name, "c_s"};
-        10: return {range_name, "a1_p100"};
-        11: return {range_name, "a2_p100"};
-        12: return {range_name, "a3_p100"};
-        13: return {range_name, "a1_m100"};
-        14: return {range_name, "a2_m100"};
+        10: return {range_name, "c_zs"};
+        11: return {range_name, "f_pre"};
+        12: return {range_name, "f_mirror"};
+        13: return {range_name, "a1_p100"};
+        14: return {range_name, "a2_p100"};
+        15: return {range_name, "a3_p100"};
+        16: return {range_name, "a1_m100"};
+        17: return {range_name, "a2_m100"};
         default: return {range_name, "a3_m100"};
       endcase
     end
@@ -118,9 +139,12 @@ module thicap #(
   endfunction
 
   function automatic void assign_value(input int index, input real value);
-    int k;
-    if (index >= 4 + 2 * RANGE_NAMES) begin
-      servo_table[index - 4 - 2 * RANGE_NAMES] = value;
+    int k, point;
+    if (index >= TABLES) begin
+      point = index - TABLES;
+      k = point >= 2 * SERVO_POINTS ? 1 : 0;
+      if (point % (2 * SERVO_POINTS) >= SERVO_POINTS) fast_table[k][point % SERVO_POINTS] = value;
+      else fine_table[k][point % SERVO_POINTS] = value;
       return;
     end
     if (index >= 4) begin
@@ -136,11 +160,14 @@ module thicap #(
         7: g_z[k] = value;
         8: k_g[k] = value;
         9: c_s[k] = value;
-        10: a1_p[k] = value;
-        11: a2_p[k] = value;
-        12: a3_p[k] = value;
-        13: a1_m[k] = value;
-        14: a2_m[k] = value;
+        10: c_zs[k] = value;
+        11: f_pre[k] = value;
+        12: f_mirror[k] = value;
+        13: a1_p[k] = value;
+        14: a2_p[k] = value;
+        15: a3_p[k] = value;
+        16: a1_m[k] = value;
+        17: a2_m[k] = value;
         default: a3_m[k] = value;
       endcase
       return;
@@ -247,8 +274,10 @@ module thicap #(
     if (r_s < 0.0 || r1 <= 0.0 || c <= 0.0 || c_l < 0.0)
       $fatal(1, "thicap model: %s has a negative or zero R1, C or R_s, C_L", path);
     for (int k = 0; k < 2; k++)
-      if (r_o[k] < 0.0 || f_z[k] <= 0.0 || c_x[k] < 0.0 || a1[k] <= 0.0 || c_s[k] <= 0.0 || k_g[k] == 0.0)
-        $fatal(1, "thicap model: %s has a negative r_o or C_x, f_z, A1 or C_s at zero or below, or k_g at zero", path);
+      if (r_o[k] < 0.0 || f_z[k] <= 0.0 || c_x[k] < 0.0 || a1[k] <= 0.0 || c_s[k] <= 0.0 || k_g[k] == 0.0
+          || c_zs[k] < 0.0 || f_pre[k] <= 0.0 || f_mirror[k] <= 0.0)
+        $fatal(1, "thicap model: %s has a negative r_o, C_x or C_zs, f_z, f_pre, f_mirror, A1 or C_s at zero or below, %s",
+               path, "or k_g at zero");
     loaded = 1;
     started = 0;
   endtask
@@ -272,7 +301,7 @@ module thicap #(
   // from the z pole outwards.
   always #(STEP_NS) begin
     int  k;
-    real h, r, c_p, x, f0, d, k_z, k_c, w_a, w_b, c_a, c_b, v_new, z, level, b1, b2, b3;
+    real h, r, c_p, x, f0, d, k_z, k_f, k_m, k_c, w_a, w_b, c_a, c_b, v_new, z, level, b1, b2, b3;
 
     if (!loaded) $fatal(1, "thicap model: no parameter file was loaded before the first step");
     else begin
@@ -287,14 +316,24 @@ module thicap #(
       if (!started) begin
         vout = vin;
         v_s = -(vout - vref) / k_g[k];
+        v_z = 0.0;
+        v_zf = 0.0;
+        i_m = detector(k, 1, 0.0) + detector(k, 0, 0.0);
         v_w = w0[k];
         v_c = vout - v_w;
         v_in_last = vin;
         started = 1;
       end else begin
-        // servo, forward Euler, since it is some ten thousand steps slow
+        // The integrator takes forward Euler, since it is some ten thousand
+        // steps slow. The pre-filter and the mirrors take backward Euler, which
+        // lets their poles go to infinity.
         z = g_z[k] / a1[k] * (w0[k] - v_w);
-        v_s += h * servo_current(z) / c_s[k];
+        k_f = 1.0 / (2.0 * 3.14159265358979 * f_pre[k] * h);
+        v_zf = (k_f * v_zf + z) / (k_f + 1.0);
+        k_m = 1.0 / (2.0 * 3.14159265358979 * f_mirror[k] * h);
+        i_m = (k_m * i_m + detector(k, 1, v_zf) + detector(k, 0, z)) / (k_m + 1.0);
+        v_s += (h * i_m + c_zs[k] * (z - v_z)) / c_s[k];
+        v_z = z;
         x += k_g[k] * v_s;
 
         // cubic at the input DC that the servo has taken up

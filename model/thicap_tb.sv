@@ -22,7 +22,7 @@ module thicap_tb;
   endtask
 
   initial begin
-    string cases;
+    string cases, servo_case;
     real pole, expected, omega, a, b, measured_db, hd3_plus, thd, hd2_plus, hd2_minus, phase_plus, phase_minus, step, ignored;
 
     if (!$value$plusargs("cases=%s", cases)) $fatal(1, "thicap_tb: give +cases=DIR");
@@ -153,6 +153,36 @@ module thicap_tb;
     #(90000 * STEP_NS);
     check("servo_settled", dut.v_s > 9.95e-3 && dut.v_s < 10.05e-3,
           $sformatf("s %.3f mV after 1 ms against 10 mV", dut.v_s * 1e3));
+    input_offset = 0.0;
+
+    // SERVO POLES
+    // A 100 us pole in front of the same table, either the pre-filter in
+    // front of the fine table or the mirrors in front of the fast one, makes
+    // the step second order with a damping of 0.5. s peaks at
+    // 10 mV*(1 + exp(-pi/sqrt(3))) = 11.630 mV after pi*100 us/sqrt(0.75) =
+    // 362.76 us, and the filter node's own answer to s adds about 0.04 mV.
+    // Either pole at twice or half its value moves s there by 0.3 mV or more.
+    for (int n = 0; n < 2; n++) begin
+      servo_case = n == 0 ? "model_servo_fine" : "model_servo_mirror";
+      dut.load({cases, "/", servo_case, ".params"});
+      #(1000 * STEP_NS);
+      input_offset = 10e-3;
+      #(36276 * STEP_NS);
+      check({servo_case, "_peak"}, dut.v_s > 11.53e-3 && dut.v_s < 11.73e-3,
+            $sformatf("s %.3f mV after 362.76 us against 11.630 mV", dut.v_s * 1e3));
+      input_offset = 0.0;
+    end
+
+    // GATE-DRAIN COUPLING
+    // With no detector current, s follows z through C_zs alone:
+    // s = C_zs/C_s*z and z = g_z*(10 mV - s), so s = 0.45*10 mV/1.45 =
+    // 3.103 mV after a 10 mV step of input DC.
+    dut.load({cases, "/model_coupling.params"});
+    #(1000 * STEP_NS);
+    input_offset = 10e-3;
+    #(10000 * STEP_NS);
+    check("coupling", dut.v_s > 3.05e-3 && dut.v_s < 3.15e-3,
+          $sformatf("s %.3f mV against 3.103 mV", dut.v_s * 1e3));
     input_offset = 0.0;
 
     if (failures != 0) $fatal(1, "thicap_tb: %0d checks failed", failures);
