@@ -6,6 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -35,8 +36,8 @@ build/thicap_lvs.spice: build/thicap.spice
 	grep -v '^Cw' $< > $@
 
 # LAYOUT
-# Magic draws every block and the top level in build/layout, then EXTBlock is
-# added over R1, which Magic leaves out of the GDS.
+# Magic draws the filter in build/layout and writes its LEF abstract there,
+# then EXTBlock is added over R1, which Magic leaves out of the GDS.
 gds: build/thicap.gds build/thicap_lvs.spice
 
 build/thicap.gds: $(LAYOUT)
@@ -45,6 +46,7 @@ build/thicap.gds: $(LAYOUT)
 	  || { tail -20 magic.log >&2; exit 1; }
 	test -s build/layout/thicap.gds || { tail -20 build/layout/magic.log >&2; echo "no GDS written" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/thicap.gds
+	cp build/layout/thicap.lef build/thicap.lef
 	cp build/layout/thicap.gds $@
 
 # TYPICAL CORNER
@@ -66,11 +68,23 @@ test: netlist gds unit signoff
 unit: netlist
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once under the release bars, so that the
+# serial steps of one (DRC, LVS, extraction, the long model runs) overlap the
+# benches of another. Each log is printed whole when all have ended, then the
+# time of every bench.
 signoff: netlist gds
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	$(SIGNOFF) run signoff/thicap.toml -j $(JOBS)
-	$(SIGNOFF) run signoff/thicap_layout.toml -j $(JOBS)
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  echo "$(SIGNOFF) run signoff/$$config.toml --release -j $(JOBS)"; \
+	  $(SIGNOFF) run signoff/$$config.toml --release -j $(JOBS) > build/signoff_$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run signoff/$$config.toml --release"; cat build/signoff_$$config.log; done; \
+	$(PYTHON) benches/runtimes.py $(CONFIGS:%=build/signoff/%) || status=1; \
+	exit $$status
 
 # RECORDED RUNS
 # Longer sweeps, run by hand and written up in doc/.
