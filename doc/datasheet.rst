@@ -215,7 +215,7 @@ Linearity and dynamic range
 
 THD of harmonics 2 to 10 against the amplitude of a 10 kHz input. The lines are the model at each corner in both ranges, and the markers the transistors (schematic thd bench at tt and ss_cold), all from ``make records``. The model takes its cubic from a ±20 mV fit of the leaf cells, so it holds to some 40 mVpp and grows less certain above. Its high-range curves reach -40 dBc only at 0.60 to 1.02 Vpp, far outside the fit, and they are not a rating.
 
-The servo's fine pairs sit behind a pre-filter near 7.5 kHz, and the model has their static current on z without it. The model is therefore 2.2 to 6.5 dB pessimistic at 20 mVpp (thd_gap_low_db of the model bench at the five corners), and up to 7.3 dB at 30 mVpp at ss_cold. We rate the filter by the transistors.
+The model's servo carries the pre-filter's pole, the detectors' law and their mirrors' lag from the leaf cells, and its THD at 20 mVpp is within -0.11 to +0.50 dB of the transistors' at the five corners (model_thd_gap_low, model bench). At 30 and 50 mVpp it reads 1.6 to 4.8 dB worse than the transistors at ss_cold and ff_cold, so the model's largest input at -40 dBc is a lower bound. We rate the filter by the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -382,7 +382,7 @@ Over 10 seeds at ss_hot, power-up in the low range takes up to 557 us, and up to
 Model
 -----
 
-``model/thicap.sv`` is a timed real-number SystemVerilog model of the filter with its source and load, for the chip's simulations. It runs in Icarus Verilog and in Verilator with identical figures. At each corner its parameters come from the leaf cells (a DC sweep with a cubic fit at 0 and ±100 mV of input DC, an .ac for the z pole, C_x, r_o and the servo node, and a sweep of the servo's static current against z, which leaves out the servo's pre-filter) and from the kit's rppd and cap_cmim as drawn. Nothing is taken from the whole filter's response. The model bench then compares the model's -3 dB point with the transistors' (schematic).
+``model/thicap.sv`` is a timed real-number SystemVerilog model of the filter with its source and load, for the chip's simulations. It runs in Icarus Verilog and in Verilator with identical figures. At each corner its parameters come from the leaf cells (a DC sweep with a cubic fit at 0 and ±100 mV of input DC, an .ac for the z pole, C_x, r_o and the servo node, sweeps of the servo's detectors against z and against the pre-filter's output, the pre-filter's pole and the lag of the detector mirrors) and from the kit's rppd and cap_cmim as drawn. Nothing is taken from the whole filter's response. The model bench then compares the model's -3 dB point with the transistors' (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -413,9 +413,9 @@ Layout
 
 .. image:: layout.png
 
-The drawn filter is 41,320 um2 (thicap.area_um2, extracted run). It passes the kit's KLayout DRC and LVS, and two of the kit's rules are measured again by our own KLayout scripts (extracted run, bench layout_rules):
+The drawn filter is 171.4 by 87.3 um, 14,958 um2 (own row area, thicap.area_um2, extracted run), against 50,700 um2 for a plain 76 pF cap_cmim. Its six plates form one carpet, and every transistor and R1 lie beneath them (``doc/floorplan.rst``). It passes the kit's KLayout DRC and LVS, and a LEF abstract written by Magic passes the lef check (extracted run). Two of the kit's rules are measured again by our own KLayout scripts (extracted run, bench layout_rules):
 
-- LU.b: no N+ area in the p-well lies over 20 um from a substrate tie. The farthest point is 14.3 um from one.
-- Wide-metal spacing (M1.e, Mn.e, Mn.f, TM2.bR): no violation. The smallest space beside a wide line is 0.43 um on Metal1 (rule 0.22 um) and 0.50 um on Metal2 (rule 0.24 um). No wide line on Metal3 to Metal5 has a neighbour within four times its rule, and there is no TopMetal2.
+- LU.b: no N+ area in the p-well lies over 20 um from a substrate tie. The farthest point is 13.1 um from one.
+- Wide-metal spacing (M1.e, Mn.e, Mn.f, TM2.bR): no violation.
 
-The area is 2.8 times the plan's budget of 15,000 um2, though below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel, the row of small blocks above it and the servo take most of the excess.
+For integration: the plates' TopMetal1 covers 80.4 % of the cell (12,020 of 14,958 um2, ``doc/plot_layout.py`` on the drawn GDS), above the kit's 70 % global maximum (TM1.d), which the chip's global density must average out. The cell uses Metal1 to TopMetal1, and its pins are on Metal3 (LEF abstract, ``build/thicap.lef`` from ``make gds``).

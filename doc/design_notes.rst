@@ -100,9 +100,9 @@ The rows stay listed in ``signoff/pending``. A servo whose speed scales with the
 Servo out of the signal
 -----------------------
 
-The servo with detectors on z itself cost THD, because their exponential law acts on the 10 kHz swing at z (-44.2 dBc at ff_cold, design review RV-1), and in the high range it ran nine times slower than in the low range. The present servo (``netlist/thicap_servo.spice``) splits the detection into two paths that feed the same mirrors into s.
+The servo with detectors on z itself cost THD, because their exponential law acts on the 10 kHz swing at z (-44.2 dBc at ff_cold, design review RV-1), and in the high range it ran nine times slower than in the low range. The present servo (``xschem/thicap_servo.sch``) splits the detection into two paths that feed the same mirrors into s.
 
-- Fine path: two pairs of ratio 1:30, an NMOS pair for up and a PMOS pair for down, behind a pre-filter of three triode PMOS on ``vc`` and Cf (corner near 7.5 kHz at tt, from a scratch .ac of the filter alone). They set the small-signal loop gain. Their tails are 3 units in the low range, and 33 more units are steered in by ``hi`` in the high range. The extra units are steered to a rail in the low range, never turned off.
+- Fine path: two pairs of ratio 1:30, an NMOS pair for up and a PMOS pair for down, behind a pre-filter of three triode PMOS on ``vc`` and Cf (corner near 7.5 kHz at tt, from a scratch .ac of the filter alone). They set the small-signal loop gain. Their tails are one unit of 3.3 nA in the low range, and 11 more units are steered in by ``hi`` in the high range. The extra units are steered to a rail in the low range, never turned off.
 - Fast path: the former exponential pairs, now at ratio 1:700 on unfiltered z, with a knee near 0.2 V. They act only after power-up and overload, where the pre-filter would otherwise slow the loop and make it ring (design review, TR-3).
 - Charge dummy: a copy of the auxiliary pair's s-side device with its gate on s, whose tail steps the other way at a range change.
 - Leakage dummy: a PMOS held off on dn, which balances the up and down paths at 125 C.
@@ -146,12 +146,28 @@ The first cut of this servo left z 3.5 mV below ``ref`` at ff_hot, and 20 seeds 
 Equal loop gain in both ranges
 ------------------------------
 
-With 24 steered units the fine gain rose 9 times and the loop 7.6 times, because the fast pairs' share does not scale with the range. The servo then crossed over at 1.38 kHz in the low range and 0.99 kHz in the high range at tt (design review, PR-7). With 33 units it crosses at 1.36 and 1.27 kHz (CI).
+With 24 steered units the fine gain rose 9 times and the loop 7.6 times, because the fast pairs' share does not scale with the range. The servo then crossed over at 1.38 kHz in the low range and 0.99 kHz in the high range at tt (design review, PR-7). With 33 units (11 of the present 3.3 nA units) it crosses at 1.36 and 1.27 kHz (CI).
 
-Power-up over mismatch at ss_hot
---------------------------------
+Power-up over mismatch
+----------------------
 
-Power-up over 10 seeds at ss_hot takes 405 to 557 us in the low range and 402 to 656 us with -100 mV of input DC (scratch run on this tree), against the 500 us that the rows hold at the five corners without mismatch. The approach to ``ref`` ends on the small-signal loop, whose crossover is 0.90 kHz at ss_hot against 1.36 kHz at tt and 1.92 kHz at ff_cold. The fine tails are a fixed current of about 3 to 3.7 nA over the corners, while the pairs' gm falls with temperature. A tail that rises with absolute temperature would hold the crossover and is the next step. It is listed as a note in ``signoff/pending``.
+Power-up over 20 seeds took up to 575 us at ss_cold and 592 us at ss_hot in the low range, 12 of 120 seed cases over 500 us (design review RV-8, startup_seeds bench on the servo of the previous tree). The bench prints, per seed, how long z - ``ref`` spends above 200 mV, between 100 and 200 mV and below 100 mV before it settles into 10 mV. With the input 100 mV below ``ref``, the worst case, 179 to 247 us went above 100 mV. That is the large-signal path: nodes that nanoamp tails must slew before the detectors conduct. Small-signal gain was not the limit (design review CR-2).
+
+- The wells of the PMOS fine and fast pairs moved from their tails to ``vdd``. On its tail the well's capacitance sat on a node that a 3.3 nA tail slews, and the down pair stayed off while it rose. Alone, this cut the time between 100 and 200 mV at ss_cold from 47 to 90 us to 12 to 21 us (scratch run).
+- The bias and tail units went from 3 to 1 um fingers per 3.3 nA, the fine pairs from 2 and 60 um to 1 and 30 um wide (12 um long), and the fast pairs' reference devices from 50/2 to 25/1 um, which keeps their W/L. Every tail carries the current it did, so the loop gain is unchanged. Alone, this cut the time above 200 mV at ss_cold from 79 to 92 us to 39 to 52 us with the input at ``ref`` (scratch run).
+
+Together they give these settling times over the 20 seeds of the rows (startup_seeds bench, CI), in us:
+
+==========  =============  =============  =============
+Corner      Input at ref   +100 mV        -100 mV
+==========  =============  =============  =============
+ss_cold     131 to 319     95 to 172      171 to 371
+ss_hot      176 to 345     210 to 322     170 to 339
+==========  =============  =============  =============
+
+Most of what is left lies below 100 mV. Once the fine pairs take over, z overshoots ``ref`` by 8 to 35 mV at 150 to 290 us, because the pre-filter delays them, and a seed whose offset adds to that overshoot leaves the band last. The servo's MOS gate area fell from 2,766 to 1,440 um2. The narrower fine pairs raise the offset by about the square root of two, and the z-offset rows over 20 seeds still hold (CI).
+
+The same change moved the low-range supply step, which is out of reach, from 28.2 to 29.6 mV at ff_cold (16.5 to 29.6 mV over the corners, scratch runs at the five corners). We took the start-up rows over that 1.4 mV, because the supply row misses by its load term either way (Supply step with a grounded load).
 
 Settling figures voided by rounded time
 ---------------------------------------
@@ -171,7 +187,7 @@ R1 is drawn as four 19.38 um segments in series, with a dummy at each end. The e
 Pins that met in the routing channel
 ------------------------------------
 
-The first top-level layout placed the upper row without regard to the lower row's pins. Two Metal2 risers of ``out`` ended 0.04 um apart in the channel and broke M2.b (KLayout DRC of the top level). Each upper block now moves right in 0.5 um steps until none of its risers comes within 1 um of a lower riser whose span it shares, including risers of the same net.
+The first top-level layout placed the upper row without regard to the lower row's pins. Two Metal2 risers of ``out`` ended 0.04 um apart in the channel and broke M2.b (KLayout DRC of the top level). Each upper block then moved right in 0.5 um steps until none of its risers came within 1 um of a lower riser whose span it shared. That search is gone with the compact layout (Compact layout below), whose tracks and spines are written in the scripts.
 
 Generator widths
 ----------------
@@ -266,6 +282,15 @@ Model without the servo
 
 The first model, as the thicap architecture (Model) writes it, had no servo. At tt it read -56.2 dBc of THD at 20 mVpp against -48.3 dBc from the transistors, and the largest input at -40 dBc came out near 128 mVpp. A transistor run with the servo's gate held still gave -56.3 dBc (scratch run), so the model's static path was right and the servo's detectors add the rest. The servo now is in the model as its static current against z, taken from the leaf cells, on a 3.8 to 5.2 pF node (leaf-cell .ac over the corners) that steers x through the auxiliary pair. That closes part of the gap: the model bench gives thd_gap_low_db of -4.1 to -5.6 dB at the five corners. The rest is the lag of the detector mirrors, which run at tens of pA (design review, MR-1), and the model's THD and dynamic range are therefore optimistic. The datasheet gives the transistors' figures beside them.
 
+Servo in the model
+------------------
+
+With the pre-filtered servo the model's static current on z read THD 2.2 to 6.5 dB worse than the transistors at 20 mVpp (design review RV-11). The model's servo now has the transistors' structure: the fine detectors see z through a first-order pre-filter at f_pre, the fast detectors see z itself, both currents reach s through one mirror lag at f_mirror, and the auxiliary pair's gate-drain capacitance couples z into s. The leaf deck (``model/leaf.sp``) gives each parameter at the corner: the servo alone in each range is swept with z and the pre-filter's output forced together and apart, which splits the detector current into a fine and a fast table, f_pre is the -3 dB point of the pre-filter as simulated (5.4 to 9.5 kHz over the corners), and f_mirror is fitted to the phase of the current into s (15 to 22 kHz in the low range).
+
+The pre-filter and the detector tables alone left the model 1.0 to 2.0 dB worse than the transistors (model bench at the five corners). A scratch .ac of the servo cell showed a further pole near 18 kHz at tt, set by the mirrors' gate capacitance at their 0.1 nA standing current, which attenuates the servo's harmonic currents. With it the gap is -0.11 to +0.50 dB (model_thd_gap_low, model bench at the five corners). Two pole laws that follow the signal (a pole moved with zf, and each mirror as a subthreshold diode on its gate capacitance) made the gap larger in scratch runs, so the pole is fixed. Above 20 mVpp the model stays pessimistic, by up to 4.8 dB at 50 mVpp at ff_cold.
+
+At tt one operating point of ``model/leaf_dc.sp`` was reached only through ngspice's transient fallback. The held copy took the servo's gate for 100 mV of input DC while its own input still stood at ``ref``, so its z started far from its settled value. It now steps its input to the level before the operating point, and the closed copies start from nodesets at the settled state, as the ac bench does. The cubic at +100 mV moved by 0.2 % in a3 (scratch run of the deck at tt).
+
 Input DC and the model's pole
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -279,4 +304,13 @@ Icarus Verilog 13 compared a byte of a string with a one-character literal wrong
 R1 ring metal
 -------------
 
-Our own wide-metal script (``layout/rules/widespace.py``) found four 0.2 um slots in Metal1 around R1, where M1.e asks for 0.22 um beside a line wider than 0.3 um. The Metal1 that ``layout/passives.tcl`` drew over the guard ring sat 0.2 um outside the rppd generator's own 0.16 um ring metal, over runs of 6.6 to 19.5 um. The kit's KLayout DRC of the drawn filter passed with them in place. Each slot lies inside one merged polygon, between the two ring metals and the dummy straps that join them. The ring metal now reaches inwards over the generator's, and the script gives no violation, with 0.25 um as the smallest Metal1 space beside a wide line.
+Our own wide-metal script (``layout/rules/widespace.py``) found four 0.2 um slots in Metal1 around R1, where M1.e asks for 0.22 um beside a line wider than 0.3 um. The Metal1 that ``layout/passives.tcl`` drew over the guard ring sat 0.2 um outside the rppd generator's own 0.16 um ring metal, over runs of 6.6 to 19.5 um. The kit's KLayout DRC of the drawn filter passed with them in place. Each slot lies inside one merged polygon, between the two ring metals and the dummy straps that join them. The ring metal was made to reach inwards over the generator's, and the script gave no violation, with 0.25 um as the smallest Metal1 space beside a wide line. The compact layout keeps R1's generator ring and gives no violation either (extracted run, layout_rules).
+
+Compact layout
+--------------
+
+The previous drawn filter was 41,320 um2, 0.81 times a plain 76 pF cap_cmim, because its blocks stood in a row beside the plates with a routing channel between them (design review RV-9, CR-1). The present one is a carpet of the six plates over one field of devices, 14,958 um2 against a budget of 15,000 um2. Its floorplan was added up first (``doc/floorplan.rst``), and the servo was resized to fit (Power-up over mismatch). All NMOS share one substrate group and all PMOS with their body on vdd one well, so that the spacing between groups is paid once.
+
+The first drawing of the carpet left five gaps of 0.23 um on Metal3 beside wide spines, where our own wide-metal script (``layout/rules/widespace.py``) asks for 0.24 um. The kit's DRC passed it. The spines were moved, and the route now checks the Metal3 and Metal4 spacing of every wire before it draws and stops on a conflict.
+
+About half of the devices lie under C, whose bottom plate w carries the buffer's output. We judged that coupling by the extracted rows rather than by estimate. Extracted THD at 20 mVpp reads -55.6 dBc at ff_cold, against -52.7 dBc on the previous layout, and the noise, peaking and overshoot rows keep their margins (extracted run).

@@ -41,7 +41,7 @@ The full figures, with the limit of each row and its worst on the extracted layo
 | Model dynamic range (stretch) | 52 dB or more | 59.8 dB | 56.5 dB (ss_cold) | |
 | LU.b and wide-metal spacing, own KLayout scripts | no violation | | | none |
 
-The model's servo is its static current on z, without the pre-filter, so the model now reads THD 2.2 to 6.5 dB worse than the transistors at 20 mVpp (thd_gap_low_db of the model bench). The transistors reach -40 dBc at 89.8 mVpp at tt and 56.2 mVpp at ss_cold, for a dynamic range of 60.4 and 57.6 dB (`make records`). The datasheet gives both.
+The model's servo carries the pre-filter's pole, the detectors' law and the lag of their mirrors, each taken from a simulation of the leaf cells at the corner, and its THD at 20 mVpp lies within 2 dB of the transistors' at every corner (own row model_thd_gap_low, -0.11 to +0.50 dB, model bench). At larger inputs it reads up to 4.8 dB worse (30 and 50 mVpp at ss_cold and ff_cold), so its largest input at -40 dBc is a lower bound. The transistors give -41.3 dBc at 50 mVpp at ss_cold and -40.1 dBc at ff_cold (schematic thd bench at those amplitudes).
 
 The project adds rows of its own for the servo, each started from a real state:
 
@@ -82,18 +82,22 @@ The IP has no clocked logic. The range pin's two inverters are transistors in `t
 
 ![Layout](doc/layout.png)
 
-The whole filter is drawn by one Magic Tcl entry script, `layout/thicap.tcl`, which sources one file per block group and writes `build/thicap.gds` (`make gds`). It passes the kit's KLayout DRC and LVS under `signoff`, and its area is 41,320 um2 (thicap.area_um2). The transistors of the transconductor, the servo and R1 lie under the plates of C and of Cvc, Cz, Cf and Cs, which use only Metal5 and TopMetal1. The small capacitors are raised over the servo, so that their via stacks clear its top edge. The servo's devices on its picoamp node s lie under the `ref` plate of the small capacitors. The blocks reach each other over one Metal3 track per net in a channel between the two rows.
+The whole filter is drawn by one Magic Tcl entry script, `layout/thicap.tcl`, which sources one helper file (`layout/lib.tcl`) and one short file per block, and writes `build/thicap.gds` and the LEF abstract `build/thicap.lef` (`make gds`). Devices sit at written coordinates and are wired on written tracks, and nothing searches for a path. The cell passes the kit's KLayout DRC and LVS under `signoff`, and it is 171.4 by 87.3 um, 14,958 um2 (own row area, thicap.area_um2 at most 15,000 um2), against 50,700 um2 for a plain 76 pF cap_cmim.
 
-- The main pair and the auxiliary pair are each common-centroid (ABBA) with dummies, in n-wells on their own tails, and the NMOS mirror is common-centroid with dummies in a substrate ring.
-- The triode fingers and the replica stand side by side in the same orientation, each in its own n-well: the first finger's on z, the second finger's and the replica's on `ref`.
+The filter is a carpet of its six MIM plates (the two halves of C, Cs, Cvc, Cz and Cf) over one field of devices, sketched with its block outlines and its area in `doc/floorplan.rst`. Every transistor and R1 lie beneath the plates or in the two corners that they leave free. About half of the devices lie under C, whose bottom plate is w, and the extracted THD, noise, peaking and overshoot rows judge that coupling.
+
+- All NMOS share one substrate group and all PMOS with their body on vdd one well, each a row of 1 um fingers. The wells that the schematic keeps apart are groups of their own: the main and auxiliary pairs on their tails, each ABBA with dummies; the triode fingers and the replica side by side, the first finger's well on z and the second finger's and the replica's on `ref`; the charge dummy; the clamp on s; and the pre-filter.
+- The servo's fine pairs take three rows each, with the single device in the middle of the 30 reference fingers and a dummy at each row end. The transconductor's mirror is ABBA in one row with dummies.
 - C is two plates of 81.6 by 40.8 um in parallel, because one MIM may not exceed 5625 um2, with its top plate on `out`.
 - R1 is an rppd serpentine of four segments with a dummy at each end.
-- The servo's fine pairs are each five rows of 2 um fingers, with the single device in the middle of the centre row. Its mirrors stand side by side, and every device on s sits at the top of the block under the s pin, with the charge dummy between quiet neighbours. Its wiring rises on Metal2 to Metal3 tracks over each row, and Metal4 joins the rows.
-- Every group has its guard ring, and every N+ area outside a well lies within 20 um of a substrate tie.
+- Each device brings drain, source and gate up to Metal4 tracks over its row, and Metal3 spines at written positions join the rows. Metal5 carries the bottom plates and the landings of the top plates.
+- One guard ring runs around the whole cell, and every group has its own tie ring. The nodes that the benches probe or nodeset keep their names in the extracted netlist (xloop_z, s, xloop_vc, xloop_xservo_zf).
 
-Two of the kit's rules are measured again by our own KLayout scripts on the drawn GDS (`layout/rules/latchup.py` for LU.b and `layout/rules/widespace.py` for the space beside wide metal), as the `layout_rules` bench of the drawn configuration, with rows that allow no violation. The farthest N+ point lies 14.3 um from a substrate tie, and the smallest space beside a wide line is 0.43 um on Metal1.
+The plates' TopMetal1 covers 80.4 % of the cell (12,020 of 14,958 um2, measured by `doc/plot_layout.py`), above the kit's 70 % global maximum (TM1.d). A chip's global density averages it out, and the integrator must allow for it.
 
-The area is 2.8 times the plan's budget of 15,000 um2, though still below the 50,700 um2 of a plain 76 pF cap_cmim. The routing channel, the row of small blocks above it and the servo take most of the excess.
+Two of the kit's rules are measured again by our own KLayout scripts on the drawn GDS (`layout/rules/latchup.py` for LU.b and `layout/rules/widespace.py` for the space beside wide metal), as the `layout_rules` bench of the drawn configuration, with rows that allow no violation. The farthest N+ point lies 13.1 um from a substrate tie.
+
+The drawn configuration has no stability bench, because the stability bench opens the loops at internal ports of `thicap_loop`, which the flat extracted cell does not have. The loops' phase margins are held on the schematic, and on the extracted netlist through the peaking and overshoot rows.
 
 ## Ports
 
@@ -114,13 +118,13 @@ The area is 2.8 times the plan's budget of 15,000 um2, though still below the 50
 | thicap_rtri | Triode PMOS from z to `ref` (well on z), and a short second finger switched break-before-make between vc and `ref` |
 | thicap_buf | Common-source NMOS with a diode-connected PMOS load, gain -1 |
 | thicap_bias | ibias diode and mirrors, the bp line, the diode-connected replica in its own ref-tied well, the capacitor on vc, and the two inverters that make hi and hi_b |
-| thicap_servo | Pre-filter (triode PMOS on vc, 1.9 pF), fine pairs of ratio 1:30 with tails steered by the range, fast pairs of ratio 1:700 on z, mirrors into the 4.5 pF integrator Cs (to `ref`), two long diode clamps on s, a charge dummy of the auxiliary pair's device and a leakage dummy on the down mirror |
+| thicap_servo | Pre-filter (triode PMOS on vc, about 1.36 pF), fine pairs of ratio 1:30 with tails steered by the range, fast pairs of ratio 1:700 on z, mirrors into the 4.5 pF integrator Cs (to `ref`), two long diode clamps on s, a charge dummy of the auxiliary pair's device and a leakage dummy on the down mirror |
 
-Four leaf cells are xschem schematics in `xschem/`, and the servo is a hand-written subcircuit, `netlist/thicap_servo.spice`. The top level `netlist/thicap.spice` is hand-written SPICE with R1, C, Cz and the estimated wire loads, which the drawn configuration leaves out.
+The five leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`, with the reason for each size beside its device. The top level `netlist/thicap.spice` is hand-written SPICE with R1, C, Cz and the estimated wire loads, which the drawn configuration leaves out.
 
 ## Model
 
-`model/thicap.sv` is a timed real-number SystemVerilog model of the filter with its source and load, for the chip's simulations. It solves the node equation of `out` with C, the buffer's output resistance, the multiplier as a cubic behind the z pole, and the servo's static current on its node, and switches all of them with `range`. It runs in Icarus Verilog and in Verilator. Its parameters are read at run time from a file that the `model` bench (`model/bench.py`) writes at each corner from simulations of the leaf cells (`model/leaf.sp`, `model/leaf_dc.sp`) and of the kit's rppd and cap_cmim as drawn (`model/devices.sp`). The bench then compares the model's pole with the whole filter's, and runs the model's THD and dynamic range. `model/thicap_tb.sv` is the model's self-checking testbench, on parameter sets with known answers in `tests/cases/`.
+`model/thicap.sv` is a timed real-number SystemVerilog model of the filter with its source and load, for the chip's simulations. It solves the node equation of `out` with C, the buffer's output resistance, the multiplier as a cubic behind the z pole, and the servo (pre-filter, detector tables, mirror lag and integrator), and switches all of them with `range`. It runs in Icarus Verilog and in Verilator. Its parameters are read at run time from a file that the `model` bench (`model/bench.py`) writes at each corner from simulations of the leaf cells (`model/leaf.sp`, `model/leaf_dc.sp`) and of the kit's rppd and cap_cmim as drawn (`model/devices.sp`). The bench then compares the model's pole with the whole filter's, and runs the model's THD and dynamic range. `model/thicap_tb.sv` is the model's self-checking testbench, on parameter sets with known answers in `tests/cases/`.
 
 ## Use
 
