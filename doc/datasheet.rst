@@ -52,48 +52,48 @@ Each row is held at the five corners. The limit is the specification's.
      - Schematic, tt
    * - -3 dB frequency, low range
      - 70 to 135 kHz
-     - 77.2 (ss_cold) to 120.6 kHz (ff_hot)
-     - 92.5 to 97.9 kHz at tt, 75.5 to 124.1 kHz at the outer corners
-     - 95.0 kHz
+     - 76.9 (ss_cold) to 120.1 kHz (ff_hot)
+     - 92.2 to 96.2 kHz at tt, 75.3 to 122.4 kHz at the outer corners
+     - 94.9 kHz
    * - -3 dB frequency, high range
      - 300 to 520 kHz
-     - 318.9 (ss_cold) to 470.6 kHz (ff_hot)
-     - 377.8 to 386.3 kHz at tt, 312.3 to 472.1 kHz at the outer corners
+     - 318.3 (ss_cold) to 469.5 kHz (ff_hot)
+     - 378.3 to 385.6 kHz at tt, 313.1 to 471.0 kHz at the outer corners
      - 385.6 kHz
    * - Passband peaking, low / high range
      - 1 dB or less
-     - 0.097 dB (ff_cold) / 0.008 dB
+     - 0.095 dB (ff_cold) / 0.008 dB
      -
-     - 0.053 / 0.004 dB
+     - 0.055 / 0.004 dB
    * - Step overshoot, low / high range
      - 10 % or less
-     - 2.3 % (ss_cold) / 0.1 %
+     - 2.2 % (ss_cold) / 0.1 %
      -
      - 1.4 / 0.1 %
    * - THD, 10 kHz, 20 mVpp, low range
      - -40 dBc or better
-     - -52.7 dBc (ff_cold)
-     -
-     - -56.6 dBc
+     - -55.6 dBc (ff_cold)
+     - -60.1 to -53.1 dBc at ff_cold and ss_cold
+     - -56.7 dBc
    * - Output noise, 1 kHz to 1 MHz, low range, by .noise
      - 80 uVrms or less
-     - 38.6 uVrms (ss_hot)
+     - 38.7 uVrms (ss_hot)
      -
      - 30.5 uVrms
    * - Settling to 1 mV after a range change, input at mid-supply
      - 20 us or less
-     - 2.44 us (ss_hot)
+     - 1.87 us (ss_hot)
      -
-     - 1.18 us
+     - 0.80 us
    * - Supply current, low / high range
      - 0.6 mA or less at tt
      -
      -
      - 0.233 / 0.220 mA
 
-The supply current at the corner that draws most, ff_cold at 3.6 V, is 0.412 mA in the low range (schematic, toggle bench).
+The supply current at the corner that draws most, ff_cold at 3.6 V, is 0.411 mA in the low range (schematic, toggle bench).
 
-The schematic also holds the pole read from 1 mV steps (93.1 kHz at tt against 90 to 110 kHz, and 73.5 and 317.8 kHz at ss_cold against 70 to 135 and 300 to 520 kHz) and the phase margin of the multiplier loop (85.4 deg at ff_cold in the low range; in the high range its loop gain stays below one). The servo adds a slow tail to the step, so the step pole lies below the ac pole, which the step bench takes again in the same deck (schematic):
+The schematic also holds the pole read from 1 mV steps (93.0 kHz at tt against 90 to 110 kHz, and 75.2 and 317.5 kHz at ss_cold against 70 to 135 and 300 to 520 kHz) and the phase margin of the multiplier loop (85.3 deg at ff_cold in the low range; in the high range its loop gain stays below one). The servo adds a slow tail to the step, so the step pole lies below the ac pole, which the step bench takes again in the same deck (schematic and extracted):
 
 .. list-table::
    :header-rows: 1
@@ -105,11 +105,17 @@ The schematic also holds the pole read from 1 mV steps (93.1 kHz at tt against 9
      - ff_cold
      - ff_hot
    * - Step pole against ac pole, low range
-     - -1.91 %
-     - -5.15 %
-     - -0.82 %
-     - -5.22 %
-     - -0.72 %
+     - -1.94 %
+     - -2.88 %
+     - -0.94 %
+     - -5.18 %
+     - -0.83 %
+   * - Same, extracted
+     - -1.05 %
+     - -1.83 %
+     - -0.28 %
+     - -1.70 %
+     - -0.10 %
 
 Supply rejection
 ----------------
@@ -127,28 +133,28 @@ The ac bench drives ``vdd`` with 1 V of ac while ``ref`` is held by its own sour
    * - tt
      - -57.5 / -57.6 dB
      - -20.8 / -17.9 dB
-     - -15.0 / -6.3 dB
-     - -1.7 / -2.7 dB
+     - -15.1 / -6.4 dB
+     - -1.8 / -2.7 dB
    * - ss_cold
      - -56.0 / -56.0 dB
      - -20.2 / -16.4 dB
      - -15.3 / -6.2 dB
-     - -1.5 / -2.6 dB
+     - -1.6 / -2.6 dB
    * - ss_hot
      - -55.7 / -55.8 dB
      - -19.5 / -16.2 dB
      - -13.0 / -5.9 dB
-     - -2.2 / -3.1 dB
+     - -2.3 / -3.1 dB
    * - ff_cold
      - -59.4 / -59.4 dB
      - -22.2 / -19.6 dB
      - -16.9 / -7.1 dB
-     - -1.4 / -2.5 dB
+     - -1.5 / -2.6 dB
    * - ff_hot
      - -59.1 / -59.2 dB
      - -21.4 / -19.4 dB
      - -14.4 / -6.5 dB
-     - -2.1 / -3.0 dB
+     - -2.2 / -3.1 dB
 
 Pole against corner and temperature
 -----------------------------------
@@ -167,30 +173,30 @@ Plots run, extracted, with each process corner's supply and passives swept over 
      - 85 C
      - 125 C
    * - tt, low / high (kHz)
-     - 89.1 / 376.0
-     - 92.4 / 382.0
-     - 94.5 / 384.9
-     - 98.2 / 388.4
-     - 100.5 / 389.2
+     - 88.7 / 375.2
+     - 92.0 / 381.2
+     - 94.0 / 384.1
+     - 97.8 / 387.6
+     - 100.1 / 388.3
    * - ss, low / high (kHz)
-     - 77.2 / 318.9
-     - 79.2 / 322.0
-     - 80.4 / 323.5
-     - 82.9 / 325.0
-     - 84.4 / 324.9
+     - 76.9 / 318.3
+     - 78.8 / 321.4
+     - 80.1 / 322.9
+     - 82.5 / 324.3
+     - 84.1 / 324.3
    * - ff, low / high (kHz)
-     - 104.3 / 448.5
-     - 109.4 / 458.3
-     - 112.3 / 462.9
-     - 117.5 / 468.9
-     - 120.6 / 470.6
+     - 103.7 / 447.5
+     - 108.8 / 457.2
+     - 111.7 / 461.9
+     - 116.9 / 467.8
+     - 120.1 / 469.5
 
 Response and stopband shelf
 ---------------------------
 
 .. image:: response.png
 
-Plots run, extracted (the plot; the stopband table below is from the plots run of the layout before the servo redraw and has not been rerun). Above the z pole (1.0 to 1.7 MHz in the low range over the corners) the multiplication fades, and the buffer's output resistance (1.7 to 4.5 kOhm, 2.6 kOhm at tt) in series with C forms a divider with R1. Both figures are from the leaf-cell .ac of the model bench. The response therefore levels off from about 1 MHz to 20 MHz and falls again above, as C's impedance drops under that resistance. The specification sets no stopband row. The sampling rate behind the filter must place its aliases where this attenuation is enough.
+Plots run, extracted (the plot), and the ac bench on the extracted layout at the five corners (the table below, CI). Above the z pole (1.0 to 1.7 MHz in the low range over the corners) the multiplication fades, and the buffer's output resistance (1.7 to 4.5 kOhm, 2.6 kOhm at tt) in series with C forms a divider with R1. Both figures are from the leaf-cell .ac of the model bench. The response therefore levels off from about 1 MHz to 20 MHz and falls again above, as C's impedance drops under that resistance. The specification sets no stopband row. The sampling rate behind the filter must place its aliases where this attenuation is enough.
 
 .. list-table::
    :header-rows: 1
@@ -199,21 +205,21 @@ Plots run, extracted (the plot; the stopband table below is from the plots run o
      - Low range, five corners
      - High range, five corners
    * - 1 MHz
-     - -15.9 (ff_hot) to -19.9 dB
+     - -14.8 (ff_hot) to -18.8 dB
      - -7.2 (ff_hot) to -10.1 dB
    * - 10 MHz
-     - -16.0 (ss_hot) to -19.9 dB
-     - -17.3 (ss_hot) to -20.4 dB
+     - -16.4 (ss_hot) to -19.1 dB
+     - -17.4 (ss_hot) to -20.1 dB
    * - 100 MHz
-     - -30.0 (ff_hot) to -31.4 dB
-     - -29.9 (ff_hot) to -31.3 dB
+     - -30.7 (ff_hot) to -32.2 dB
+     - -30.7 (ff_hot) to -32.1 dB
 
 Linearity and dynamic range
 ---------------------------
 
 .. image:: thd.png
 
-THD of harmonics 2 to 10 against the amplitude of a 10 kHz input. The lines are the model at each corner in both ranges, and the markers the transistors (schematic thd bench at tt and ss_cold), all from ``make records``. The model takes its cubic from a ±20 mV fit of the leaf cells, so it holds to some 40 mVpp and grows less certain above. Its high-range curves reach -40 dBc only at 0.60 to 1.02 Vpp, far outside the fit, and they are not a rating.
+THD of harmonics 2 to 10 against the amplitude of a 10 kHz input. The lines are the model at each corner in both ranges, and the markers the transistors (schematic thd bench at tt and ss_cold), all from ``make records``. The model takes its cubic from a ±20 mV fit of the leaf cells, so it holds to some 40 mVpp and grows less certain above. Its high-range curves reach -40 dBc only at 0.60 to 1.03 Vpp, far outside the fit, and they are not a rating.
 
 The model's servo carries the pre-filter's pole, the detectors' law and their mirrors' lag from the leaf cells, and its THD at 20 mVpp is within -0.11 to +0.50 dB of the transistors' at the five corners (model_thd_gap_low, model bench). At 30 and 50 mVpp it reads 1.6 to 4.8 dB worse than the transistors at ss_cold and ff_cold, so the model's largest input at -40 dBc is a lower bound. We rate the filter by the transistors.
 
@@ -225,37 +231,37 @@ The model's servo carries the pre-filter's pole, the detectors' law and their mi
      - ss_cold
      - Worst of five corners
    * - THD at 20 mVpp, transistors (schematic)
-     - -56.6 dBc
-     - -55.3 dBc
-     - -54.1 dBc (ff_cold); extracted -52.7 dBc
+     - -56.7 dBc
+     - -55.7 dBc
+     - -53.6 dBc (ff_cold); extracted -55.6 dBc
    * - THD at 20 mVpp with 100 mV of input DC above / below ``ref`` (schematic)
-     - -54.1 / -66.6 dBc
-     - -52.1 / -63.6 dBc
+     - -54.1 / -67.4 dBc
+     - -52.1 / -67.7 dBc
      - -52.1 dBc (ss_cold, above)
    * - THD at 20 mVpp, model
-     - -53.2 dBc
-     - -48.7 dBc
-     - -48.5 dBc (ff_cold)
+     - -56.8 dBc
+     - -55.3 dBc
+     - -53.7 dBc (ff_cold)
    * - Largest input at -40 dBc, transistors (schematic check points of ``make records`` at 20 to 111 mVpp, with THD interpolated linearly in dB on log amplitude between the two that bracket -40 dBc)
-     - 89.8 mVpp
-     - 56.2 mVpp
+     - 82.6 mVpp
+     - 54.8 mVpp
      - not run at the other corners
    * - Largest input at -40 dBc, model (model bench)
-     - 84.1 mVpp
-     - 49.3 mVpp
-     - 49.3 mVpp (ss_cold)
+     - 59.0 mVpp
+     - 42.7 mVpp
+     - 35.3 mVpp (ff_cold)
    * - Integrated noise, 1 kHz to 1 MHz (schematic .noise)
      - 30.5 uVrms
-     - 26.0 uVrms
+     - 26.1 uVrms
      - 38.9 uVrms (ss_hot)
    * - Dynamic range, largest input at -40 dBc against that noise, transistors
-     - 60.4 dB
-     - 57.6 dB
+     - 59.6 dB
+     - 57.4 dB
      -
    * - Dynamic range, model (stretch row model_dynamic_range, 52 dB)
-     - 59.8 dB
-     - 56.5 dB
-     - 56.5 dB (ss_cold)
+     - 56.7 dB
+     - 55.3 dB
+     - 54.1 dB (ff_cold)
 
 The check points of ``make records``, transistors (schematic thd bench) against the model at the same corner and amplitude, low range:
 
@@ -268,43 +274,43 @@ The check points of ``make records``, transistors (schematic thd bench) against 
      - ss_cold, transistors
      - ss_cold, model
    * - 20 mVpp
-     - -56.6 dBc
-     - -52.8 dBc
-     - -55.3 dBc
-     - -48.6 dBc
+     - -56.7 dBc
+     - -55.9 dBc
+     - -55.7 dBc
+     - -54.6 dBc
    * - 30 mVpp
-     - -52.8 dBc
-     - -48.1 dBc
+     - -52.6 dBc
+     - -51.8 dBc
      - -50.9 dBc
-     - -43.6 dBc
+     - -49.3 dBc
    * - 40 mVpp
-     - -49.7 dBc
-     - -44.8 dBc
-     - -45.9 dBc
-     - -41.1 dBc
+     - -49.2 dBc
+     - -48.0 dBc
+     - -45.8 dBc
+     - -41.9 dBc
    * - 50 mVpp
-     - -46.6 dBc
-     - -42.8 dBc
-     - -41.5 dBc
-     - -39.9 dBc
+     - -46.0 dBc
+     - -43.2 dBc
+     - -41.3 dBc
+     - -36.6 dBc
    * - 64.4 mVpp
-     - -42.5 dBc
-     - -41.2 dBc
-     - -38.2 dBc
-     - -39.0 dBc
+     - -41.9 dBc
+     - -39.9 dBc
+     - -37.8 dBc
+     - -37.6 dBc
    * - 111.4 mVpp
-     - -38.4 dBc
-     - -38.9 dBc
-     - -38.2 dBc
-     - -38.7 dBc
+     - -37.8 dBc
+     - -39.2 dBc
+     - -37.1 dBc
+     - -37.8 dBc
 
-With the servo's detectors behind the pre-filter the transistors now lie above the model up to about 50 mVpp, and the two meet near 64 mVpp, where the multiplier's own cubic dominates. Above about 90 mVpp at tt and 56 mVpp at ss_cold the transistors miss -40 dBc.
+The model runs 0.8 to 4.7 dB worse than the transistors from 20 to 50 mVpp, most at 40 and 50 mVpp at ss_cold, so its largest input at -40 dBc is a lower bound. The two meet near 64 mVpp, where the multiplier's own cubic dominates. Above about 83 mVpp at tt and 55 mVpp at ss_cold the transistors miss -40 dBc.
 
-The THD stretch row (model_thd_low, -46 dBc on the model) prints -48.5 dBc at ff_cold and is met on the model, and the transistors reach -54.1 dBc there. The dynamic range stretch row (52 dB) is met on the model at every corner, and the transistors' estimate at tt and ss_cold reaches it by 8.4 and 5.6 dB.
+The THD stretch row (model_thd_low, -46 dBc on the model) prints -53.7 dBc at ff_cold and is met on the model, and the transistors reach -53.6 dBc there. The dynamic range stretch row (52 dB) is met on the model at every corner (54.1 dB at worst, ff_cold), and the transistors' estimate at tt and ss_cold reaches it by 7.6 and 5.4 dB.
 
 .. image:: spectrum.png
 
-Long spectrum of the model at tt in the low range, 20 mVpp at 10 kHz over 200 periods (``make records``, whole periods, rectangular window): HD2 -54.8 dBc, HD3 -57.2 dBc, THD -52.8 dBc. The floor near DC is the servo still settling during the record.
+Long spectrum of the model at tt in the low range, 20 mVpp at 10 kHz over 200 periods (``make records``, whole periods, rectangular window): HD2 -55.9 dBc, HD3 -84.1 dBc, THD -55.9 dBc. The floor near DC is the servo still settling during the record.
 
 Offset servo
 ------------
@@ -320,7 +326,7 @@ The servo's rows are the project's own, each run from a real state (schematic un
      - Status
    * - THD at 10 kHz, 20 mVpp, low range
      - -50 dBc
-     - -54.1 dBc (ff_cold); extracted -52.7 dBc
+     - -53.6 dBc (ff_cold); extracted -55.6 dBc
      - met
    * - Same with 100 mV of input DC above and below ``ref``
      - -40 dBc
@@ -328,56 +334,64 @@ The servo's rows are the project's own, each run from a real state (schematic un
      - met
    * - Same over 20 seeds at ff_cold and ss_cold, extracted
      - -40 dBc
-     - -50.3 dBc (ff_cold); -56.1 to -50.3 dBc over 20 seeds at each corner
+     - -53.1 dBc (ff_cold); -60.1 to -53.1 dBc over 40 runs
      - met
    * - Low pole with 100 mV of input DC below and above ``ref``
      - 70 to 135 kHz
-     - 86.3 to 128.3 kHz
+     - 86.2 to 128.4 kHz
      - met
    * - z - ``ref`` at the operating point, 0 and ±100 mV of input DC
      - ±10 mV
-     - 2.2 mV (ff_hot)
+     - 2.3 mV (ff_hot)
      - met
-   * - Same over 20 seeds at tt, and at ss_hot and ff_hot
+   * - Same over 20 seeds at tt
      - ±10 mV
-     - -3.7 to 5.2 mV, -3.5 to 6.4 mV
+     - -6.0 to 3.7 mV
+     - met
+   * - Same over 20 seeds at the four outer corners, both ranges and ±100 mV of input DC
+     - ±10 mV
+     - -7.3 to 7.2 mV; extracted -7.4 to 7.1 mV
      - met
    * - Power-up from zero, low range, until z stays within 10 mV
      - 500 us
-     - 426 us (ss_cold)
+     - 279 us (ss_cold)
      - met
    * - Same with ±100 mV of input DC
      - 500 us
-     - 445 us (ss_cold)
+     - 329 us (ss_cold)
+     - met
+   * - Same over 20 seeds at ss_cold and ss_hot, 0 and ±100 mV of input DC
+     - 500 us
+     - 371 us (ss_cold, -100 mV)
      - met
    * - Same, high range, largest z - ``ref`` 0.5 to 2 ms after power-up
      - 10 mV
-     - 1.3 mV (ss_hot)
+     - 0.9 mV (ss_hot)
      - met
    * - Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV
      - 1000 us
-     - 331 us (ss_hot)
+     - 232 us (ss_cold)
      - met
    * - Same, high range, largest z - ``ref`` 1 to 2 ms after release
      - 10 mV
-     - 0.3 mV (ss_cold)
+     - 0.3 mV (ss_hot)
      - met
    * - Supply step of -0.3 V and back with 1 us edges, largest z - ``ref``, low / high range
      - 20 mV
-     - 28.2 mV (ff_cold) / 5.6 mV
+     - 29.6 mV (ff_cold) / 5.6 mV
      - low range out of reach
    * - Range change with ±40 mV of input DC, until z stays within 10 mV
      - 20 us
-     - 0.51 us (ff_hot)
+     - 0.80 us (ff_hot)
      - met
    * - Phase margin of the servo loop, low / high range
      - 45 deg
-     - 76.8 / 79.9 deg (ff_cold)
+     - 76.6 / 80.5 deg (ff_cold)
      - met
 
-The servo crosses over at 1.36 kHz in the low range and 1.27 kHz in the high range at tt, and at 0.90 to 1.92 kHz over the corners (stability bench). Its fine pairs sit behind a pre-filter near 7.5 kHz, and their tails are steered with the range, so the loop gain is nearly the same in both ranges. The supply-step row is set by the bench's 2 pF load to ground, which makes ``out`` lag ``ref`` through R1 while the supply moves. z follows that lag with gain b. Three recorded attempts and the analysis show it out of reach with this capacitor and load (design notes, Supply step with a grounded load).
+The servo crosses over at 1.38 kHz in the low range and 1.25 kHz in the high range at tt, and at 0.84 to 1.87 kHz over the corners (stability bench). Its fine pairs sit behind a pre-filter near 7.3 kHz at tt, and their tails are steered with the range, so the loop gain is nearly the same in both ranges. The supply-step row is set by the bench's 2 pF load to ground, which makes ``out`` lag ``ref`` through R1 while the supply moves. z follows that lag with gain b. Three recorded attempts and the analysis show it out of reach with this capacitor and load (design notes, Supply step with a grounded load).
 
-Over 10 seeds at ss_hot, power-up in the low range takes up to 557 us, and up to 656 us with -100 mV of input DC (scratch run), against the 500 us that the rows hold at the five corners. The approach to ``ref`` ends on the small-signal loop, which is slowest at ss_hot. No row covers this yet (design notes, Power-up over mismatch at ss_hot).
+Over 10 seeds, z takes up to 277 us at ss_hot (242 us at tt) to return within 10 mV of ``ref`` after a change from the high to the low range, with peaks of 79 to 95 mV, while ``out`` meets the specification's 20 us (design review SR-1). No row holds this yet, and ``signoff/pending`` lists it.
 
 Model
 -----
@@ -391,22 +405,22 @@ Model
      - Model against transistors, low / high range
      - Same, low range, +100 / -100 mV of input DC
    * - tt
-     - -0.39 / +0.34 %
-     - -0.45 / -0.52 %
+     - -0.32 % / +0.47 %
+     - -0.34 % / -0.34 %
    * - ss_cold
-     - +0.07 / +0.26 %
-     - -0.15 / -0.21 %
+     - -0.43 % / +0.38 %
+     - -0.38 % / -0.40 %
    * - ss_hot
-     - -0.51 / +0.38 %
-     - -0.50 / -0.57 %
+     - -0.27 % / +0.45 %
+     - -0.26 % / -0.29 %
    * - ff_cold
-     - -0.14 / +0.33 %
-     - -0.32 / -0.41 %
+     - -0.22 % / +0.45 %
+     - -0.19 % / -0.23 %
    * - ff_hot
-     - -0.73 / +0.50 %
-     - -0.72 / -0.81 %
+     - -0.05 % / +0.57 %
+     - -0.01 % / -0.12 %
 
-The limit of model_pole_low and model_pole_high is ±5 % at every corner. With R1 drawn at half length in the top-level netlist (the planted fault), the filter's pole moves and the model's does not, and model_pole_low reads -44.6 % at ss_cold (faults check of the schematic run).
+The limit of model_pole_low and model_pole_high is ±5 % at every corner. With R1 drawn at half length in the top-level netlist (the planted fault), the filter's pole moves and the model's does not, and model_pole_low reads -44.4 % at ss_cold (faults check of the schematic run, CI).
 
 Layout
 ------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The thicap architecture was reviewed by reading before any circuit existed, and a second reading of it and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The first circuit's servo was then reviewed again, with each case run, and the servo that replaced it had a review of its own. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists at the five corners, and figures marked extracted from ``signoff run signoff/thicap_layout.toml``, each on the tree of its review. The last two sections give the figures of this tree. Other runs are named where they are used.
+The thicap architecture was reviewed by reading before any circuit existed, and a second reading of it and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The first circuit's servo was then reviewed again, with each case run, and the servo that replaced it had a review of its own. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists at the five corners, and figures marked extracted from ``signoff run signoff/thicap_layout.toml``, each on the tree of its review. The findings of the review of thicap carry the figures of the tree that closed them (79295b9), and the last two sections the figures of this tree. Other runs are named where they are used.
 
 First review
 ------------
@@ -329,3 +329,89 @@ The review of thicap before its second-order version left these findings to the 
      - servo_startup_dc and servo_overload rows
      - The exponential pairs see unfiltered z with their knee near 0.2 V, and the pairs behind the pre-filter are limited by their tail current. The pre-filter's gate is vc. Cf is 30 by 30 um, because 37 by 37 um overshot 10.2 mV at power-up at ss_cold (design notes).
      - Own rows servo_startup_low (321.7 to 426.2 us), servo_startup_dc_plus and servo_startup_dc_minus (at most 444.7 us), servo_overload_plus and servo_overload_minus (at most 330.8 us), and the three high-range rows (at most 1.33 mV), all CI.
+Review of the servo rework
+--------------------------
+
+The reworked servo, the drawn filter of the previous tree and its documents were measured from a clean clone: CI with an empty HOME, the ac bench's operating points over 20 seeds at ss_cold on both configurations, start-up over 20 seeds at ss_cold, and the layout scripts by reading. A reviewer with no part in the plan then read the plan, the specification and the as-built netlists, rows and layout scripts, and measured the committed GDS, without simulating. The findings and what covers each on this tree:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Finding
+     - Severity
+     - What was done
+     - Test or run
+   * - RV-7
+     - In the ac bench (six filters in one deck) Newton failed at ss_cold on schematic seeds 7, 8 and 14 and extracted seeds 6, 12, 16, 17 and 19, and ngspice fell back to a transient operating point with z 290 to 420 mV below ``ref`` in the low range. The f3db rows read that state, and no z-offset row ran at ss_cold or on the extracted configuration.
+     - figures taken from a wrong state
+     - The ac bench sets nodesets at the settled state: z and the servo's pre-filter node at ``ref``, and s at the input's DC. Without the pre-filter node the same seeds still fell back.
+     - Own rows zoffset_low_mismatch_ends, zoffset_high_mismatch_ends, zoffset_low_dc_plus_mismatch_ends and zoffset_low_dc_minus_mismatch_ends over 20 seeds at the four outer corners on both configurations, on the runs of the f3db seed rows (CI: -7.3 to 7.2 mV on the schematic and -7.4 to 7.1 mV extracted). No CI run prints the transient-fallback note.
+   * - RV-8
+     - Power-up over 20 seeds took 380 to 571 us at ss_cold in the low range, five seeds over 500 us.
+     - the pole out of its window for longer than the rows allow
+     - The wells of the PMOS detector pairs moved to ``vdd`` and the nanoamp nodes shrank (design notes, Power-up over mismatch).
+     - Own rows servo_startup_low_seeds, servo_startup_dc_plus_seeds and servo_startup_dc_minus_seeds over 20 seeds at ss_cold and ss_hot, on a short deck of three low-range filters, with the time in each band printed per seed (CI: at most 371 us, at ss_cold with the input 100 mV below ``ref``, against 575 us on the previous tree).
+   * - RV-9
+     - The drawn filter was 41,320 um2, 0.81 times a plain 76 pF cap_cmim, and the layout scripts 3,277 lines, with helpers defined five times and procedures that searched for free tracks.
+     - the multiplier's reason to exist
+     - The filter is redrawn as a carpet of its six plates over one field of devices, from a floorplan added up first (``doc/floorplan.rst``). One helper file and one short file per block place the devices at written coordinates and wire them on written tracks, 833 lines in all, and nothing searches for a path.
+     - Own row area on the drawn configuration (CI: 14,958 um2), with every extracted row met
+   * - RV-10
+     - The servo, a leaf cell, was hand-written SPICE.
+     - a requirement of the specification
+     - The servo is ``xschem/thicap_servo.sch``, converted device for device from the former netlist, with the reason for each size beside its device. ``make netlist`` writes its netlist like the other leaves.
+     - The netlist that the Makefile writes is the one that CI simulates, and ``tests/test_leaf_netlists.py`` reads it.
+   * - RV-11
+     - The model's servo had no pre-filter, and its THD at 20 mVpp read 2.2 to 6.5 dB worse than the transistors'.
+     - the model misstated the product's distortion
+     - The model's fine detectors see z through the pre-filter's pole, the fast ones z itself, and both reach s through one mirror lag, each taken from a leaf-cell simulation at the corner (design notes, Servo in the model).
+     - Own row model_thd_gap_low, -2 to +2 dB, on the model bench at the five corners (CI: -0.11 to +0.50 dB).
+   * - CR-1
+     - The blocks' bare device area (servo 6,469 um2, transconductor 2,900 um2) did not fit under the ref-bottomed plates.
+     - the area row fails as planned
+     - The servo's MOS gate area fell from 2,766 to 1,440 um2, and devices lie under C's plates too (``doc/floorplan.rst``).
+     - Own row area on the drawn configuration (CI: 14,958 um2), with every extracted row met, and the extracted THD, noise, peaking and overshoot rows.
+   * - CR-2
+     - A temperature-tracking fine tail would slow ss_cold further, and small-signal gain is not what limited ss_cold.
+     - the start-up seed rows fail
+     - The time per seed in each band showed the large-signal path as the limit, and the change acts there with the tail currents as they were.
+     - The start-up seed rows above, with the breakdown printed.
+   * - CR-3
+     - The z-offset rows and nodesets would name nodes that the flat extracted netlist lacks. Checked and not a fault.
+     - none
+     - The drawn filter labels z, s, vc and the pre-filter node.
+     - The z-offset rows on the drawn configuration.
+   * - CR-4
+     - CI took 1,885 s on one machine, and the new seed rows would add runs.
+     - the 30-minute CI budget
+     - The z-offset rows ride on the f3db seed runs, the start-up seeds run on a deck of about 10 s, both configurations run at once, and CI prints the time of every bench.
+     - CI prints its time and a table of runs and seconds per run for every bench. On this tree it took 2774 s on 8 cores, over the 30 minutes, and ``signoff/pending`` lists it (ci_time). The drawn configuration's ac runs (about 45 s each, two operating points by gmin stepping) and its five step runs take most of it.
+
+Review of the resized servo
+---------------------------
+
+The resized servo and the ac bench's nodesets were given, with the specification, the plan and the netlists, to a reviewer who had no part in them, with the task of finding cases that fail. The reviewer ran each case with ``signoff sim`` on copies of the configuration and of the benches, at the corners named, and edited no project file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case (as run)
+     - Severity
+     - What was done
+     - Test or run
+   * - SR-1
+     - The rangedc bench (range toggles with ±40 mV of input DC) over 10 seeds: after the change from the high to the low range z leaves the 10 mV band and is still outside it 200 us later in 5 of 10 seeds at ss_hot and 2 of 10 at ss_cold. On seed 8 at ss_hot with +40 mV, z goes from -2.9 mV before the change to -31.8 mV 20 us after it, and is at -14.4 mV 200 us after it. Without mismatch it settles in 0.6 us. Every operating point came from Newton.
+     - z, and with it the pole, off its settled state for up to 0.3 ms after each change to the low range, on real parts
+     - Not fixed on this tree. A longer deck (2 ms, input DC of 0 and ±40 mV, 10 seeds) gives up to 277 us to return within 10 mV at ss_hot, 242 us at tt and 237 us at ff_hot, with peaks of 79 to 95 mV, and the servo of the previous tree gives the same (up to 304 us). The change from low to high settles within 0.13 us, and ``out`` stays within 0.026 mV of its final value from 20 us on, so the specification's toggle row holds. The likely cause, not yet isolated by a run, is that the transconductor's offset against the auxiliary pair differs between the two tail currents. The servo trims it in the high range, and the low range's gain of about 7 then shows the difference at z.
+     - Listed in ``signoff/pending`` (servo_toggle_mismatch). The own rows servo_toggle_dc_plus and servo_toggle_dc_minus run without mismatch and do not see it.
+   * - SR-2
+     - Power-up with ibias arriving 300 us after the supplies, 20 seeds at ss_cold: seed 4 stops at 2 us with a time step too small on ``hi_b`` in the bias cell's range inverter, while vdd ramps without ibias.
+     - a deck that cannot run on one seed
+     - Not fixed on this tree. The other 19 seeds settle within 371 us of ibias.
+     - Listed in ``signoff/pending`` (startup_late_bias). No bench ramps vdd without ibias.
+
+The reviewer also ran, and found no fault in: the ac bench over 20 seeds at the four outer corners (z within -7.3 and +7.2 mV, sigma up to 3.2 mV, low pole 75.9 to 123.5 kHz); the ac deck's operating point followed by 4 ms of transient over 10 seeds at ss_cold and ss_hot (z moved by at most 6 uV, so the nodesets lead Newton to the settled state, and z at the operating point equals z after a power-up of the same seed); the startup_seeds bench over 20 seeds at ss_cold and ss_hot (at most 426 us) and at ss_hot with 3.6 V (362 us); a 1 ms supply ramp; power-up in the high range, then a change to the low range; range changes with ±100 mV of input DC; overload over 10 seeds at ss_cold and ss_hot (at most 293 us and 5.1 mV); THD over 20 seeds at ss_cold and ff_cold (-56.4 to -52.0 dBc); servo stability over 10 seeds at ss_hot (78.2 degrees at worst); and the toggle bench over 10 seeds at ss_hot (2.55 us). A step of input DC from -100 to +100 mV, which no row holds, took 157 to 301 us in the low range and 323 to 475 us in the high range at ss_hot. Not run by the reviewer: the extracted configuration, the supply bench over seeds, startup_seeds at tt and the fast corners, and more than 20 seeds of the ac bench.

@@ -22,53 +22,60 @@ The full figures, with the limit of each row and its worst on the extracted layo
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, worst |
 |---|---|---|---|---|
-| -3 dB frequency, low range | 70 to 135 kHz | 95.0 kHz | 77.5 (ss_cold), 121.4 kHz (ff_hot) | 77.2, 120.6 kHz |
-| -3 dB frequency, high range | 300 to 520 kHz | 385.6 kHz | 319.5 (ss_cold), 471.5 kHz (ff_hot) | 318.9, 470.6 kHz |
-| Same, 20 seeds, low range | 70 to 135 kHz | 93.2 to 97.1 kHz | 76.0 to 123.5 kHz (outer corners) | 75.5 to 124.1 kHz |
-| Same, 20 seeds, high range | 300 to 520 kHz | 382.1 to 388.2 kHz | 316.2 to 474.0 kHz (outer corners) | 312.3 to 472.1 kHz |
-| Pole from a transient, low range | 90 to 110 kHz at tt, 70 to 135 kHz | 93.1 kHz | 73.5 kHz (ss_cold) | not a row |
-| Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 384.6 kHz | 317.8 kHz (ss_cold) | not a row |
-| Passband peaking, low / high range | 1 dB or less | 0.053 / 0.004 dB | 0.093 dB (ff_cold) | 0.097 dB |
-| Step overshoot, low / high range | 10 % or less | 1.4 / 0.1 % | 2.2 % (ss_cold) | 2.3 % |
-| THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -56.6 dBc | -54.1 dBc (ff_cold) | -52.7 dBc |
-| Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 30.5 uVrms | 38.9 uVrms (ss_hot) | 38.6 uVrms |
-| Settling to 1 mV after a range change | 20 us or less | 1.18 us | 1.94 us (ss_hot) | 2.44 us |
-| Supply current, low / high range | 0.6 mA or less at tt | 0.233 / 0.220 mA | 0.412 mA (ff_cold, low range) | |
-| Phase margin, multiplier loop, low range | 45 deg or more | 91.6 deg | 85.4 deg (ff_cold) | |
+| -3 dB frequency, low range | 70 to 135 kHz | 94.9 kHz | 77.5 (ss_cold), 121.4 kHz (ff_hot) | 76.9, 120.1 kHz |
+| -3 dB frequency, high range | 300 to 520 kHz | 385.6 kHz | 319.4 (ss_cold), 471.5 kHz (ff_hot) | 318.3, 469.5 kHz |
+| Same, 20 seeds, low range | 70 to 135 kHz | 93.1 to 96.9 kHz | 75.9 to 123.5 kHz (outer corners) | 75.3 to 122.4 kHz |
+| Same, 20 seeds, high range | 300 to 520 kHz | 381.9 to 388.1 kHz | 316.0 to 474.0 kHz (outer corners) | 313.1 to 471.0 kHz |
+| Pole from a transient, low range | 90 to 110 kHz at tt, 70 to 135 kHz | 93.0 kHz | 75.2 kHz (ss_cold) | not a row |
+| Pole from a transient, high range | 360 to 440 kHz at tt, 300 to 520 kHz | 384.2 kHz | 317.5 kHz (ss_cold) | not a row |
+| Passband peaking, low / high range | 1 dB or less | 0.055 / 0.004 dB | 0.090 dB (ff_cold) | 0.095 dB |
+| Step overshoot, low / high range | 10 % or less | 1.4 / 0.1 % | 2.2 % (ss_cold) | 2.2 % |
+| THD, 10 kHz, 20 mVpp, low range | -40 dBc or better | -56.7 dBc | -53.6 dBc (ff_cold) | -55.6 dBc |
+| Output noise, 1 kHz to 1 MHz, low range | 80 uVrms or less | 30.5 uVrms | 38.9 uVrms (ss_hot) | 38.7 uVrms |
+| Settling to 1 mV after a range change | 20 us or less | 0.80 us | 1.35 us (ff_hot) | 1.87 us |
+| Supply current, low / high range | 0.6 mA or less at tt | 0.233 / 0.220 mA | 0.411 mA (ff_cold, low range) | |
+| Phase margin, multiplier loop, low range | 45 deg or more | 91.6 deg | 85.3 deg (ff_cold) | |
 | Phase margin, multiplier loop, high range | 45 deg or more | 180 deg (loop gain below 1) | 180 deg | |
-| Model pole against transistors, low / high range | within 5 % | -0.39 / +0.34 % | -0.73 to +0.07 / +0.26 to +0.50 % | |
-| Model THD, 10 kHz, 20 mVpp, low range (stretch) | -46 dBc or better | -53.2 dBc | -48.5 dBc (ff_cold) | |
-| Model dynamic range (stretch) | 52 dB or more | 59.8 dB | 56.5 dB (ss_cold) | |
+| Model pole against transistors, low / high range | within 5 % | -0.32 / +0.47 % | -0.43 to -0.05 / +0.38 to +0.57 % | |
+| Model THD against transistors, 10 kHz, 20 mVpp, low range (own row) | within 2 dB | -0.11 dB | -0.11 to +0.50 dB | |
+| Model THD, 10 kHz, 20 mVpp, low range (stretch) | -46 dBc or better | -56.8 dBc | -53.7 dBc (ff_cold) | |
+| Model dynamic range (stretch) | 52 dB or more | 56.7 dB | 54.1 dB (ff_cold) | |
+| Area, own row | 15,000 um2 or less | | | 14,958 um2 |
 | LU.b and wide-metal spacing, own KLayout scripts | no violation | | | none |
 
-The model's servo carries the pre-filter's pole, the detectors' law and the lag of their mirrors, each taken from a simulation of the leaf cells at the corner, and its THD at 20 mVpp lies within 2 dB of the transistors' at every corner (own row model_thd_gap_low, -0.11 to +0.50 dB, model bench). At larger inputs it reads up to 4.8 dB worse (30 and 50 mVpp at ss_cold and ff_cold), so its largest input at -40 dBc is a lower bound. The transistors give -41.3 dBc at 50 mVpp at ss_cold and -40.1 dBc at ff_cold (schematic thd bench at those amplitudes).
+The model's servo carries the pre-filter's pole, the detectors' law and the lag of their mirrors, each taken from a simulation of the leaf cells at the corner, and its THD at 20 mVpp lies within 2 dB of the transistors' at every corner (own row model_thd_gap_low, -0.11 to +0.50 dB, model bench). At larger inputs it reads up to 4.8 dB worse (30 and 50 mVpp at ss_cold and ff_cold), so its largest input at -40 dBc is a lower bound. The transistors reach -40 dBc at 82.6 mVpp at tt and 54.8 mVpp at ss_cold, for a dynamic range of 59.6 and 57.4 dB (`make records`). The datasheet gives both.
 
 The project adds rows of its own for the servo, each started from a real state:
 
 | Own row | Limit | Schematic, worst | Status |
 |---|---|---|---|
-| THD, 10 kHz, 20 mVpp, low range | -50 dBc | -54.1 dBc (ff_cold), extracted -52.7 dBc | met |
+| THD, 10 kHz, 20 mVpp, low range | -50 dBc | -53.6 dBc (ff_cold), extracted -55.6 dBc | met |
 | Same with the input 100 mV above and below `ref` | -40 dBc | -52.1 dBc (ss_cold, +100 mV) | met |
-| Same over 20 seeds at ff_cold and ss_cold, extracted | -40 dBc | -56.1 to -50.3 dBc over 40 runs (worst ff_cold) | met |
-| Low pole with the input 100 mV below and above `ref` | 70 to 135 kHz | 86.3 to 128.3 kHz | met |
-| z - `ref` at the operating point, 0 and ±100 mV of input DC | ±10 mV | 2.2 mV (ff_hot) | met |
-| Same, 20 seeds at tt, and at ss_hot and ff_hot | ±10 mV | -3.7 to 5.2 mV, -3.5 to 6.4 mV | met |
-| Power-up from zero, low range, until z stays within 10 mV | 500 us | 426 us (ss_cold) | met |
-| Same with 100 mV of input DC, either sign | 500 us | 445 us (ss_cold) | met |
-| Same, high range, largest z - `ref` from 0.5 to 2 ms | 10 mV | 1.3 mV (ss_hot) | met |
-| Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV | 1000 us | 331 us (ss_hot) | met |
+| Same over 20 seeds at ff_cold and ss_cold, extracted | -40 dBc | -60.1 to -53.1 dBc over 40 runs (worst ff_cold) | met |
+| Low pole with the input 100 mV below and above `ref` | 70 to 135 kHz | 86.2 to 128.4 kHz | met |
+| z - `ref` at the operating point, 0 and ±100 mV of input DC | ±10 mV | 2.3 mV (ff_hot) | met |
+| Same, 20 seeds at tt | ±10 mV | -6.0 to 3.7 mV | met |
+| Same, 20 seeds at the four outer corners, both ranges and ±100 mV of input DC | ±10 mV | -7.3 to 7.2 mV, extracted -7.4 to 7.1 mV | met |
+| Power-up from zero, low range, until z stays within 10 mV | 500 us | 279 us (ss_cold) | met |
+| Same with 100 mV of input DC, either sign | 500 us | 329 us (ss_cold) | met |
+| Same over 20 seeds at ss_cold and ss_hot, 0 and ±100 mV of input DC | 500 us | 371 us (ss_cold, -100 mV) | met |
+| Same, high range, largest z - `ref` from 0.5 to 2 ms | 10 mV | 0.9 mV (ss_hot) | met |
+| Release of a 5 ms overload at ±150 mV, low range, until z stays within 10 mV | 1000 us | 232 us (ss_cold) | met |
 | Same, high range, largest z - `ref` from 1 to 2 ms after release | 10 mV | 0.3 mV | met |
-| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 28.2 mV (ff_cold) / 5.6 mV | low range out of reach |
-| Range toggle with ±40 mV of input DC, until z stays within 10 mV | 20 us | 0.51 us (ff_hot) | met |
-| Phase margin of the servo loop, low / high range | 45 deg | 76.8 / 79.9 deg (ff_cold) | met |
+| Supply step of -0.3 V and back, 1 us edges, largest z - `ref`, low / high range | 20 mV | 29.6 mV (ff_cold) / 5.6 mV | low range out of reach |
+| Range toggle with ±40 mV of input DC, until z stays within 10 mV | 20 us | 0.80 us (ff_hot) | met |
+| Phase margin of the servo loop, low / high range | 45 deg | 76.6 / 80.5 deg (ff_cold) | met |
 
-The supply-step row is set by the bench's 2 pF load to ground: `out` must be charged through R1 while `ref` moves, and z follows that lag with gain b, about 19 mV at tt before anything else. Three recorded attempts and that analysis show it out of reach (`out_of_reach` in `signoff/thicap.toml`), and the pre-filtered servo gives the same figure. Over 10 seeds at ss_hot, power-up takes up to 557 us (656 us with -100 mV of input DC), because the servo crosses over at 0.9 kHz there; no row covers it yet, and `signoff/pending` lists it with the supply-step row.
+The supply-step row is set by the bench's 2 pF load to ground: `out` must be charged through R1 while `ref` moves, and z follows that lag with gain b, about 19 mV at tt before anything else. Three recorded attempts and that analysis show it out of reach (`out_of_reach` in `signoff/thicap.toml`). The start-up bench over 20 seeds (startup_seeds) prints, per seed, the time that z spends more than 200 mV, 100 to 200 mV and less than 100 mV from `ref` before it settles.
+
+Two servo cases that no row holds yet are listed in `signoff/pending`. Over 10 seeds, z takes up to 277 us (ss_hot) to return within 10 mV of `ref` after a change from the high to the low range, while `out` settles within 20 us as the specification asks (design review SR-1). A power-up with ibias 300 us behind the supplies stopped on one of 20 seeds at ss_cold with a time step too small (SR-2).
 
 The step bench reads the low pole from 1 mV steps and takes the ac pole again in the same deck. The step pole lies below the ac pole because the servo adds a slow tail to the step:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Step pole against ac pole, low range | -1.91 % | -5.15 % | -0.82 % | -5.22 % | -0.72 % |
+| Step pole against ac pole, low range, schematic | -1.94 % | -2.88 % | -0.94 % | -5.18 % | -0.83 % |
+| Same, extracted | -1.05 % | -1.83 % | -0.28 % | -1.70 % | -0.10 % |
 
 ![Response over the five corners, extracted](doc/response.png)
 
@@ -135,7 +142,7 @@ make test     # the project's own tests, then signoff run on each configuration
 
 `make records` (the model's THD against amplitude in both ranges at every corner, a long spectrum, and the transistors' THD at six amplitudes at tt and ss_cold), `make plots` (the datasheet's plots), `make crossing` (passives against typical transistors, and fast and hot at 3.0 V), `make soa` (3.6 V with the kit's safe-operating-area check) and `make dcsweep` (leaf-cell DC sweep at ss_cold) are runs made by hand. Their results are in the datasheet, `doc/design_notes.rst` and `doc/design_review.rst`. `make corners` and `make mismatch` print every bench at the outer corners, without and with mismatch, while designing.
 
-The project needs these tools: ngspice 45 with OSDI, xschem, Magic, Icarus Verilog 13, Verilator 5, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make records` and `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. On this tree `.ci/run` passed on a clean clone with an empty HOME in 1885 s, a little over the 30 minutes we aim for. The drawn configuration ends SIGNOFF PASS. The schematic configuration ends SIGNOFF OPEN, also under `--release`, because servo_supply_step_low stands on `signoff/pending` as out of reach. The drawn configuration was not run under `--release`.
+The project needs these tools: ngspice 45 with OSDI, xschem, Magic, Icarus Verilog 13, Verilator 5, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make records` and `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. `make test`, which `.ci/run` runs, judges both configurations at once under `--release` and then prints the runs and seconds per run of every bench (`benches/runtimes.py`). On this tree `.ci/run` passed on a clean clone with an empty HOME in 2774 s on 8 cores, over the 30 minutes that the specification aims at. The drawn configuration's ac runs (105, with 20 seeds at five corners) and its five step runs take most of that time, and `signoff/pending` lists it (ci_time). The drawn configuration ends SIGNOFF PASS under `--release`. The schematic configuration ends SIGNOFF OPEN under `--release`, because servo_supply_step_low stands on `signoff/pending` as out of reach.
 
 ## Documents
 
