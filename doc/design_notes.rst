@@ -167,7 +167,21 @@ ss_hot      176 to 345     210 to 322     170 to 339
 
 Most of what is left lies below 100 mV. Once the fine pairs take over, z overshoots ``ref`` by 8 to 35 mV at 150 to 290 us, because the pre-filter delays them, and a seed whose offset adds to that overshoot leaves the band last. The servo's MOS gate area fell from 2,766 to 1,440 um2. The narrower fine pairs raise the offset by about the square root of two, and the z-offset rows over 20 seeds still hold (CI).
 
-The same change moved the low-range supply step, which is out of reach, from 28.2 to 29.6 mV at ff_cold (16.5 to 29.6 mV over the corners, scratch runs at the five corners). We took the start-up rows over that 1.4 mV, because the supply row misses by its load term either way (Supply step with a grounded load).
+The same change cost elsewhere, and we measured each cost at its worst corner:
+
+- The low-range supply step, which is out of reach, went from 28.2 to 29.6 mV at ff_cold (16.5 to 29.6 mV over the corners, CI). It was not run over seeds. We took the start-up rows over that 1.4 mV, because the supply row misses by its load term either way (Supply step with a grounded load).
+- THD at 20 mVpp went from -54.1 to -53.6 dBc at ff_cold (CI of the previous tree and of this one). Over 20 seeds on the schematic it reads -56.4 to -52.0 dBc at ss_cold and ff_cold (design review, Review of the resized servo), and -60.1 to -53.1 dBc extracted (CI), against the -50 dBc of thd_low_own and the -40 dBc of the specification.
+- z at the operating point over 20 seeds spreads wider, -7.3 to 7.2 mV at the outer corners (CI) against -3.5 to 6.4 mV at the hot corners before, within the 10 mV of the z-offset rows.
+
+Operating points by ngspice's fallback
+--------------------------------------
+
+In the ac bench (six filters in one deck) Newton missed the settled servo on three schematic and five extracted seeds at ss_cold. ngspice then took a transient operating point that left z 290 to 420 mV below ``ref`` in the low range, and the f3db rows read that state (design review RV-7). The deck now sets nodesets at the settled state: z and the pre-filter node at ``ref``, and s at the input's DC. With nodesets on z and s alone the same seeds still fell back, and with the pre-filter node added every seed converged by Newton (scratch runs at ss_cold). The z-offset rows over 20 seeds at the outer corners now fail any such state. On the extracted netlist a nodeset names xloop_z, s and xloop_xservo_zf, and while the compact layout was drawn without those labels ngspice refused the deck, so a lost label stops the ac rows rather than passing them.
+
+CI time
+-------
+
+With the compact layout, the z-offset rows and the start-up seeds, CI took 2774 s on 8 cores, over the 30 minutes that we aim for (CI of this tree). Each extracted ac run solves the operating point twice, once for the z offsets and again inside ``ac``, about 13.5 s each by gmin stepping (scratch copy of the extracted ac run at tt: 31.2 s whole, 17.7 s without the first op). The five extracted step runs take about 10 minutes each, a 2.2 ms transient at 20 ns steps. Not fixed on this tree, and ``signoff/pending`` lists it.
 
 Settling figures voided by rounded time
 ---------------------------------------
@@ -287,7 +301,7 @@ Servo in the model
 
 With the pre-filtered servo the model's static current on z read THD 2.2 to 6.5 dB worse than the transistors at 20 mVpp (design review RV-11). The model's servo now has the transistors' structure: the fine detectors see z through a first-order pre-filter at f_pre, the fast detectors see z itself, both currents reach s through one mirror lag at f_mirror, and the auxiliary pair's gate-drain capacitance couples z into s. The leaf deck (``model/leaf.sp``) gives each parameter at the corner: the servo alone in each range is swept with z and the pre-filter's output forced together and apart, which splits the detector current into a fine and a fast table, f_pre is the -3 dB point of the pre-filter as simulated (5.4 to 9.5 kHz over the corners), and f_mirror is fitted to the phase of the current into s (15 to 22 kHz in the low range).
 
-The pre-filter and the detector tables alone left the model 1.0 to 2.0 dB worse than the transistors (model bench at the five corners). A scratch .ac of the servo cell showed a further pole near 18 kHz at tt, set by the mirrors' gate capacitance at their 0.1 nA standing current, which attenuates the servo's harmonic currents. With it the gap is -0.11 to +0.50 dB (model_thd_gap_low, model bench at the five corners). Two pole laws that follow the signal (a pole moved with zf, and each mirror as a subthreshold diode on its gate capacitance) made the gap larger in scratch runs, so the pole is fixed. Above 20 mVpp the model stays pessimistic, by up to 4.8 dB at 50 mVpp at ff_cold.
+The pre-filter and the detector tables alone left the model 1.0 to 2.0 dB worse than the transistors (scratch run of the model bench at the five corners, on that version of the model). A scratch .ac of the servo cell showed a further pole near 18 kHz at tt, set by the mirrors' gate capacitance at their 0.1 nA standing current, which attenuates the servo's harmonic currents. With it the gap is -0.11 to +0.50 dB (model_thd_gap_low, model bench at the five corners). Two pole laws that follow the signal (a pole moved with zf, and each mirror as a subthreshold diode on its gate capacitance) made the gap larger in scratch runs, so the pole is fixed. Above 20 mVpp the model stays pessimistic, by up to 4.8 dB at 50 mVpp at ff_cold.
 
 At tt one operating point of ``model/leaf_dc.sp`` was reached only through ngspice's transient fallback. The held copy took the servo's gate for 100 mV of input DC while its own input still stood at ``ref``, so its z started far from its settled value. It now steps its input to the level before the operating point, and the closed copies start from nodesets at the settled state, as the ac bench does. The cubic at +100 mV moved by 0.2 % in a3 (scratch run of the deck at tt).
 

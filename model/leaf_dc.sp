@@ -42,9 +42,8 @@ Xbufcm zcm wcm vdd vss thicap_buf
 Xbiascm ibcm refcm rangecm bpcm vccm hicm hibcm vdd vss thicap_bias
 Xservocm zcm refcm scm ibcm bpcm vccm hicm hibcm vdd vss thicap_servo
 
-* Newton missed the settled servo at tt and fell back to a transient
-* operating point, so the closed copies start from their settled state: z and
-* the pre-filter at ref, and s at the input's DC.
+* The closed copies start from their settled state, z and the pre-filter at
+* ref and s at the input's DC, as in the ac bench.
 .nodeset v(zcl)={vdd/2} v(xservocl.zf)={vdd/2} v(scl)={vdd/2+0.1}
 .nodeset v(zcm)={vdd/2} v(xservocm.zf)={vdd/2} v(scm)={vdd/2-0.1}
 
@@ -94,6 +93,9 @@ foreach level 0.1 -0.1
     quit 1
   end
   alter vgl dc = $gate
+* Input at the level before the op: with the gate set for 100 mV and the
+* input still at ref, z sat far off and Newton fell back to a transient
+* operating point at tt.
   alter vxl dc = $level
   op
   let start = $level - 20m

@@ -22,7 +22,7 @@ C {devices/iopin.sym} -300 320 0 0 {name=p10 lab=vss}
 T {PRE-FILTER} -60 -120 0 0 0.4 0.4 {}
 T {Three triode PMOS on vc, the multiplier's own gate voltage, so that the} 1760 -80 0 0 0.3 0.3 {layer=8}
 T {corner follows the triode over the corners. With Cf the corner is near} 1760 -55 0 0 0.3 0.3 {layer=8}
-T {7.5 kHz at tt. Bulk on ref, where both ends sit.} 1760 -30 0 0 0.3 0.3 {layer=8}
+T {7.3 kHz at tt. Bulk on ref, where both ends sit.} 1760 -30 0 0 0.3 0.3 {layer=8}
 T {Estimated wire loads. Without them the inner nodes carry no capacitance of} 1760 -5 0 0 0.3 0.3 {layer=8}
 T {their own, and ngspice stalled on them at range edges.} 1760 20 0 0 0.3 0.3 {layer=8}
 T {30 x 30 um, about 1.36 pF at the kit's 1.5 fF/um2: larger rings at power-up,} 1760 45 0 0 0.3 0.3 {layer=8}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} -60 0 0 0 {name=l3 sig_type=std_logic lab=vc}
 N 20 0 100 0 {lab=ref}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=ref}
 T {Pre-filter triode on vc, 0.5/60 um,} -60 70 0 0 0.25 0.25 {layer=4}
-T {three in series with Cf set 7.5 kHz at tt} -60 95 0 0 0.25 0.25 {layer=4}
+T {three in series with Cf set 7.3 kHz at tt} -60 95 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 0 0 0 {name=Mf2
 l=60u
 w=0.5u

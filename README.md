@@ -2,7 +2,7 @@
 
 thicap is a two-range anti-alias filter for the front of a shunt current-sense channel on IHP SG13G2, built from sg13_hv devices only. It is a first-order RC low-pass: R1 (20 kOhm rppd) feeds the filter node `out`, which drives the PGA, and the only capacitor on that node is a 10 pF cap_cmim whose bottom plate is driven by an inverting buffer. The buffer follows node z, where a transconductor turns the filter node voltage into a current and a triode PMOS turns it back into a voltage. The capacitor then carries (1 + b) times the node voltage, so the node sees C(1 + b). The range pin sets b to about 6.4 (100 kHz pole) or about 0.7 (400 kHz pole) by switching the transconductor's tail current and a second triode finger. The pole is untrimmed.
 
-An offset servo holds z at `ref`. A steady shunt current puts up to 100 mV of DC on the input, and without the servo that DC, like the transconductor's offset, would move z and with it the triode's conductance and the pole. The servo integrates z - `ref` and steers an auxiliary pair inside the transconductor. That pair has the size and the range-switched tail of the main pair, so a given input DC needs the same correction in both ranges and a range change leaves z where it was. The pairs that set the servo's loop gain sit behind a pre-filter near 7.5 kHz, so they see little of the signal at z, and their tails are steered with the range so that the servo crosses over near 1 kHz in both ranges. Exponential pairs on z itself take over only when z is about 0.2 V off, after power-up or an overload.
+An offset servo holds z at `ref`. A steady shunt current puts up to 100 mV of DC on the input, and without the servo that DC, like the transconductor's offset, would move z and with it the triode's conductance and the pole. The servo integrates z - `ref` and steers an auxiliary pair inside the transconductor. That pair has the size and the range-switched tail of the main pair, so a given input DC needs the same correction in both ranges and a range change leaves z where it was. The pairs that set the servo's loop gain sit behind a pre-filter near 7.3 kHz (5.4 to 9.5 kHz over the corners, model bench), so they see little of the signal at z, and their tails are steered with the range so that the servo crosses over near 1 kHz in both ranges. Exponential pairs on z itself take over only when z is about 0.2 V off, after power-up or an overload.
 
 ```
             R1 20k rppd
