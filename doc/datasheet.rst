@@ -242,9 +242,9 @@ The model's servo carries the pre-filter's pole, the detectors' law and their mi
      - -56.8 dBc
      - -55.3 dBc
      - -53.7 dBc (ff_cold)
-   * - Largest input at -40 dBc, transistors (schematic check points of ``make records`` at 20 to 111 mVpp, with THD interpolated linearly in dB on log amplitude between the two that bracket -40 dBc)
-     - 82.6 mVpp
-     - 54.8 mVpp
+   * - Largest input at -40 dBc, transistors (the largest schematic check point of ``make records`` that meets -40 dBc, so a lower bound)
+     - at least 64.4 mVpp
+     - at least 50 mVpp
      - not run at the other corners
    * - Largest input at -40 dBc, model (model bench)
      - 59.0 mVpp
@@ -255,8 +255,8 @@ The model's servo carries the pre-filter's pole, the detectors' law and their mi
      - 26.1 uVrms
      - 38.9 uVrms (ss_hot)
    * - Dynamic range, largest input at -40 dBc against that noise, transistors
-     - 59.6 dB
-     - 57.4 dB
+     - at least 57.4 dB
+     - at least 56.6 dB
      -
    * - Dynamic range, model (stretch row model_dynamic_range, 52 dB)
      - 56.7 dB
@@ -304,9 +304,9 @@ The check points of ``make records``, transistors (schematic thd bench) against 
      - -37.1 dBc
      - -37.8 dBc
 
-The model runs 0.8 to 4.7 dB worse than the transistors from 20 to 50 mVpp, most at 40 and 50 mVpp at ss_cold, so its largest input at -40 dBc is a lower bound. The two meet near 64 mVpp, where the multiplier's own cubic dominates. Above about 83 mVpp at tt and 55 mVpp at ss_cold the transistors miss -40 dBc.
+The model runs 0.8 to 4.7 dB worse than the transistors from 20 to 50 mVpp, most at 40 and 50 mVpp at ss_cold, so its largest input at -40 dBc is a lower bound. The two meet near 64 mVpp, where the multiplier's own cubic dominates. The transistors cross -40 dBc between 64.4 and 111.4 mVpp at tt and between 50 and 64.4 mVpp at ss_cold, where their THD rises steeply, and 80 mVpp at tt already misses it at -39.2 dBc (schematic thd bench, ``signoff sim signoff/thicap.toml thd --corner tt --samples 0 --at amp_vpp=80m``).
 
-The THD stretch row (model_thd_low, -46 dBc on the model) prints -53.7 dBc at ff_cold and is met on the model, and the transistors reach -53.6 dBc there. The dynamic range stretch row (52 dB) is met on the model at every corner (54.1 dB at worst, ff_cold), and the transistors' estimate at tt and ss_cold reaches it by 7.6 and 5.4 dB.
+The THD stretch row (model_thd_low, -46 dBc on the model) prints -53.7 dBc at ff_cold and is met on the model, and the transistors reach -53.6 dBc there. The dynamic range stretch row (52 dB) is met on the model at every corner (54.1 dB at worst, ff_cold), and the transistors at tt and ss_cold reach it by at least 5.4 and 4.6 dB.
 
 .. image:: spectrum.png
 
@@ -427,9 +427,10 @@ Layout
 
 .. image:: layout.png
 
-The drawn filter is 171.4 by 87.3 um, 14,958 um2 (own row area, thicap.area_um2, extracted run), against 50,700 um2 for a plain 76 pF cap_cmim. Its six plates form one carpet, and every transistor and R1 lie beneath them (``doc/floorplan.rst``). It passes the kit's KLayout DRC and LVS, and a LEF abstract written by Magic passes the lef check (extracted run). Two of the kit's rules are measured again by our own KLayout scripts (extracted run, bench layout_rules):
+The drawn filter is 171.4 by 87.3 um, 14,958 um2 (own row area, thicap.area_um2, extracted run), against 50,700 um2 for a plain 76 pF cap_cmim. Its six plates form one carpet, and every transistor and R1 lie beneath them (``doc/floorplan.rst``). It passes the kit's KLayout DRC and LVS, and a LEF abstract written by Magic passes the lef check (extracted run). Our own KLayout scripts measure two of the kit's rules again and the abstract's box (extracted run, bench layout_rules):
 
 - LU.b: no N+ area in the p-well lies over 20 um from a substrate tie. The farthest point is 13.1 um from one.
 - Wide-metal spacing (M1.e, Mn.e, Mn.f, TM2.bR): no violation.
+- The abstract's box is the GDS bounding box, (0, -0.2) to (171.4, 87.07) um, with ThickGateOx along the top of the guard ring at its edge. Each edge matches within the 5 nm grid (own row lef_box, 0 um).
 
 For integration: the plates' TopMetal1 covers 80.4 % of the cell (12,020 of 14,958 um2, ``doc/plot_layout.py`` on the drawn GDS), above the kit's 70 % global maximum (TM1.d), which the chip's global density must average out. The cell uses Metal1 to TopMetal1, and its pins are on Metal3 (LEF abstract, ``build/thicap.lef`` from ``make gds``).

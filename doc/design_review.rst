@@ -415,3 +415,21 @@ The resized servo and the ac bench's nodesets were given, with the specification
      - Listed in ``signoff/pending`` (startup_late_bias). No bench ramps vdd without ibias.
 
 The reviewer also ran, and found no fault in: the ac bench over 20 seeds at the four outer corners (z within -7.3 and +7.2 mV, sigma up to 3.2 mV, low pole 75.9 to 123.5 kHz); the ac deck's operating point followed by 4 ms of transient over 10 seeds at ss_cold and ss_hot (z moved by at most 6 uV, so the nodesets lead Newton to the settled state, and z at the operating point equals z after a power-up of the same seed); the startup_seeds bench over 20 seeds at ss_cold and ss_hot (at most 426 us) and at ss_hot with 3.6 V (362 us); a 1 ms supply ramp; power-up in the high range, then a change to the low range; range changes with ±100 mV of input DC; overload over 10 seeds at ss_cold and ss_hot (at most 293 us and 5.1 mV); THD over 20 seeds at ss_cold and ff_cold (-56.4 to -52.0 dBc); servo stability over 10 seeds at ss_hot (78.2 degrees at worst); and the toggle bench over 10 seeds at ss_hot (2.55 us). A step of input DC from -100 to +100 mV, which no row holds, took 157 to 301 us in the low range and 323 to 475 us in the high range at ss_hot. Not run by the reviewer: the extracted configuration, the supply bench over seeds, startup_seeds at tt and the fast corners, and more than 20 seeds of the ac bench.
+
+Datasheet and abstract
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Finding
+     - Severity
+     - What was done
+     - Test or run
+   * - DS-1
+     - The largest input at -40 dBc was interpolated across the THD knee (80 mVpp gives -39.2 dBc at tt). The LEF abstract ended 0.27 um below the GDS.
+     - misstated ratings
+     - Bounds from check points, FIXED_BBOX
+     - Own row lef_box

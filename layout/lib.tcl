@@ -92,7 +92,8 @@ proc lib::fet {name kind w l nf x y d g s} {
     return [expr {[lindex $columns end] + 0.15}]
 }
 
-# Tie ring on centre lines: p for the substrate, n for a well
+# Tie ring on centre lines: p for the substrate, n for a well. Returns the
+# outer edge of its active.
 proc lib::ring {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "p" ? "hvpsubdiff" : "hvnsubdiff"}]
     set cut [expr {$kind eq "p" ? "hvpsubdiffcont" : "hvnsubdiffcont"}]
@@ -108,6 +109,7 @@ proc lib::ring {kind x1 y1 x2 y2} {
     rect $cut [expr {$x1 + 0.5}] [expr {$y2 - 0.08}] [expr {$x2 - 0.5}] [expr {$y2 + 0.08}]
     rect $cut [expr {$x1 - 0.08}] [expr {$y1 + 0.5}] [expr {$x1 + 0.08}] [expr {$y2 - 0.5}]
     rect $cut [expr {$x2 - 0.08}] [expr {$y1 + 0.5}] [expr {$x2 + 0.08}] [expr {$y2 - 0.5}]
+    return [list [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]]
 }
 
 # GROUP

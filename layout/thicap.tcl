@@ -129,7 +129,7 @@ lib::port vss 0.50 3.05 7
 
 # GUARD RING
 set top [expr {[lindex $prefilter 3] + 1.9}]
-lib::ring p 0.5 0.5 170.9 $top
+set ring [lib::ring p 0.5 0.5 170.9 $top]
 lib::stack 0.5 0.5 1 3
 lib::tap vss 0.5 0.5 @3.05
 
@@ -137,5 +137,18 @@ lib::route
 select top cell
 writeall force thicap
 gds write thicap.gds
+
+# ABSTRACT
+# Magic sizes the LEF from its paint, but the GDS grows ThickGateOx 0.27 um
+# (TGO.b) past the guard ring, the outermost thick-oxide active. The abstract
+# is set to cover both, so that no thin-oxide neighbour is placed under it.
+set tgo 0.27
+set paint [select bbox]
+set abstract [list \
+    [expr {min([lindex $paint 0], [lindex $ring 0] - $tgo)}] \
+    [expr {min([lindex $paint 1], [lindex $ring 1] - $tgo)}] \
+    [expr {max([lindex $paint 2], [lindex $ring 2] + $tgo)}] \
+    [expr {max([lindex $paint 3], [lindex $ring 3] + $tgo)}]]
+property FIXED_BBOX $abstract
 lef write thicap.lef -hide
 quit -noprompt

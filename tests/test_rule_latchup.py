@@ -56,8 +56,6 @@ def test_refused(python, name):
 
 @pytest.mark.parametrize("subcircuit, accepted", [("case", True), ("other", False)])
 def test_netlist_names_the_cell(python, tmp_path, subcircuit, accepted):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f"* cells\n.subckt {subcircuit} a b\n.ends\n")
-    outcome = runner.measure(python, SCRIPT, runner.CASES / "lub_inside.gds", "--netlist", netlist)
+    outcome = runner.measure_with_netlist(python, SCRIPT, runner.CASES / "lub_inside.gds", tmp_path, subcircuit)
     assert (outcome.code == 0) == accepted
     assert (outcome.stdout != "") == accepted

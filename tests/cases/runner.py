@@ -50,3 +50,10 @@ def measure(python, script, gds, *options):
         assert match[1] not in figures, f"{script} printed {match[1]} twice"
         figures[match[1]] = float(match[2])
     return Outcome(done.returncode, figures, done.stdout, done.stderr)
+
+
+def measure_with_netlist(python, script, gds, folder, subcircuit, *options):
+    """measure() with --netlist, a netlist in folder that defines only subcircuit."""
+    netlist = Path(folder) / "cells.spice"
+    netlist.write_text(f"* cells\n.subckt {subcircuit} a b\n.ends\n")
+    return measure(python, script, gds, *options, "--netlist", netlist)

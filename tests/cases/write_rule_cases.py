@@ -12,6 +12,7 @@ NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
 NWELL = (31, 0)
+THICKGATEOX = (44, 0)
 METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0)}
 TOPMETAL2 = (134, 0)
 
@@ -189,6 +190,19 @@ def widespace_cases():
     yield over_run
 
 
+# LEF ABSTRACT'S BOX
+
+def lefbox_cases():
+    # Bounding box (0, -0.2) to (171.4, 87.07) um, each edge set by a
+    # different layer: a pin below, a metal carpet at the sides and
+    # ThickGateOx on top
+    case = Case("lefbox")
+    case.box(METALS["m3"], 0.3, -0.2, 166.18, 1.0)
+    case.box(METALS["m5"], 0.0, 0.55, 171.4, 86.15)
+    case.box(THICKGATEOX, 0.03, 0.03, 171.37, 87.07)
+    yield case
+
+
 # FILES THAT MUST BE REFUSED
 
 def refused_files(folder):
@@ -209,7 +223,7 @@ def refused_files(folder):
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent
     folder.mkdir(parents=True, exist_ok=True)
-    for case in (*latchup_cases(), *widespace_cases()):
+    for case in (*latchup_cases(), *widespace_cases(), *lefbox_cases()):
         case.write(folder)
     refused_files(folder)
 

@@ -43,7 +43,7 @@ The full figures, with the limit of each row and its worst on the extracted layo
 | Area, own row | 15,000 um2 or less | | | 14,958 um2 |
 | LU.b and wide-metal spacing, own KLayout scripts | no violation | | | none |
 
-The model's servo carries the pre-filter's pole, the detectors' law and the lag of their mirrors, each taken from a simulation of the leaf cells at the corner, and its THD at 20 mVpp lies within 2 dB of the transistors' at every corner (own row model_thd_gap_low, -0.11 to +0.50 dB, model bench). At larger inputs it reads up to 4.8 dB worse (30 and 50 mVpp at ss_cold and ff_cold), so its largest input at -40 dBc is a lower bound. The transistors reach -40 dBc at 82.6 mVpp at tt and 54.8 mVpp at ss_cold, for a dynamic range of 59.6 and 57.4 dB (`make records`). The datasheet gives both.
+The model's servo carries the pre-filter's pole, the detectors' law and the lag of their mirrors, each taken from a simulation of the leaf cells at the corner, and its THD at 20 mVpp lies within 2 dB of the transistors' at every corner (own row model_thd_gap_low, -0.11 to +0.50 dB, model bench). At larger inputs it reads up to 4.8 dB worse (30 and 50 mVpp at ss_cold and ff_cold), so its largest input at -40 dBc is a lower bound. The transistors meet -40 dBc up to at least 64.4 mVpp at tt and 50 mVpp at ss_cold, for a dynamic range of at least 57.4 and 56.6 dB (`make records`). The datasheet gives both.
 
 The project adds rows of its own for the servo, each started from a real state:
 
@@ -102,7 +102,7 @@ The filter is a carpet of its six MIM plates (the two halves of C, Cs, Cvc, Cz a
 
 The plates' TopMetal1 covers 80.4 % of the cell (12,020 of 14,958 um2, measured by `doc/plot_layout.py`), above the kit's 70 % global maximum (TM1.d). A chip's global density averages it out, and the integrator must allow for it.
 
-Two of the kit's rules are measured again by our own KLayout scripts on the drawn GDS (`layout/rules/latchup.py` for LU.b and `layout/rules/widespace.py` for the space beside wide metal), as the `layout_rules` bench of the drawn configuration, with rows that allow no violation. The farthest N+ point lies 13.1 um from a substrate tie.
+Two of the kit's rules are measured again by our own KLayout scripts on the drawn GDS (`layout/rules/latchup.py` for LU.b and `layout/rules/widespace.py` for the space beside wide metal), as the `layout_rules` bench of the drawn configuration, with rows that allow no violation. The farthest N+ point lies 13.1 um from a substrate tie. A third script (`layout/rules/lefbox.py`) compares the LEF abstract's box with the GDS bounding box, and the row lef_box allows no edge to differ by more than the 5 nm grid. Magic sizes the abstract from its paint, so the layout script sets it to also cover the ThickGateOx that the GDS grows 0.27 um past the guard ring.
 
 The drawn configuration has no stability bench, because the stability bench opens the loops at internal ports of `thicap_loop`, which the flat extracted cell does not have. The loops' phase margins are held on the schematic, and on the extracted netlist through the peaking and overshoot rows.
 
