@@ -181,7 +181,7 @@ In the ac bench (six filters in one deck) Newton missed the settled servo on thr
 CI time
 -------
 
-With the compact layout, the z-offset rows and the start-up seeds, CI took 2774 s on 8 cores, over the 30 minutes that we aim for (CI of this tree). Each extracted ac run solves the operating point twice, once for the z offsets and again inside ``ac``, about 13.5 s each by gmin stepping (scratch copy of the extracted ac run at tt: 31.2 s whole, 17.7 s without the first op). The five extracted step runs take about 10 minutes each, a 2.2 ms transient at 20 ns steps. Not fixed on this tree, and ``signoff/pending`` lists it.
+With the compact layout, the z-offset rows and the start-up seeds, CI took 2774 s on 8 cores on the previous tree and 1225 s on this one, which runs the same benches (CI of each tree), against the 30 minutes that we aim for. The time thus depends on the machine, and the aim is not held with margin. Each extracted ac run solves the operating point twice, once for the z offsets and again inside ``ac``, about 13.5 s each by gmin stepping (scratch copy of the extracted ac run at tt: 31.2 s whole, 17.7 s without the first op). The five extracted step runs take 9.4 minutes each (CI of this tree), a 2.2 ms transient at 20 ns steps. Not fixed on this tree, and ``signoff/pending`` lists it.
 
 Settling figures voided by rounded time
 ---------------------------------------

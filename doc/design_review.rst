@@ -1,7 +1,7 @@
 Design review
 =============
 
-The thicap architecture was reviewed by reading before any circuit existed, and a second reading of it and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The first circuit's servo was then reviewed again, with each case run, and the servo that replaced it had a review of its own. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists at the five corners, and figures marked extracted from ``signoff run signoff/thicap_layout.toml``, each on the tree of its review. The findings of the review of thicap carry the figures of the tree that closed them (79295b9), and the last two sections the figures of this tree. Other runs are named where they are used.
+The thicap architecture was reviewed by reading before any circuit existed, and a second reading of it and the specification followed. Both worked concrete cases by hand, and neither simulated anything. The first circuit's servo was then reviewed again, with each case run, and the servo that replaced it had a review of its own. The tables keep each finding that held, what we changed and the test or run that covers it. Figures marked CI come from ``signoff run signoff/thicap.toml`` on the schematic netlists at the five corners, and figures marked extracted from ``signoff run signoff/thicap_layout.toml``, each on the tree of its review. The findings of the review of thicap carry the figures of the tree that closed them (79295b9), and the last three sections the figures of this tree. Other runs are named where they are used.
 
 First review
 ------------
@@ -387,7 +387,7 @@ The reworked servo, the drawn filter of the previous tree and its documents were
      - CI took 1,885 s on one machine, and the new seed rows would add runs.
      - the 30-minute CI budget
      - The z-offset rows ride on the f3db seed runs, the start-up seeds run on a deck of about 10 s, both configurations run at once, and CI prints the time of every bench.
-     - CI prints its time and a table of runs and seconds per run for every bench. On this tree it took 2774 s on 8 cores, over the 30 minutes, and ``signoff/pending`` lists it (ci_time). The drawn configuration's ac runs (about 45 s each, two operating points by gmin stepping) and its five step runs take most of it.
+     - CI prints its time and a table of runs and seconds per run for every bench. It took 2774 s on 8 cores on the previous tree and 1225 s on this one, with the same runs, so the 30 minutes are not held with margin and ``signoff/pending`` lists it (ci_time). The drawn configuration's ac runs (41 s each on this tree, two operating points by gmin stepping) and its five step runs take most of it.
 
 Review of the resized servo
 ---------------------------

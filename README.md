@@ -142,7 +142,7 @@ make test     # the project's own tests, then signoff run on each configuration
 
 `make records` (the model's THD against amplitude in both ranges at every corner, a long spectrum, and the transistors' THD at six amplitudes at tt and ss_cold), `make plots` (the datasheet's plots), `make crossing` (passives against typical transistors, and fast and hot at 3.0 V), `make soa` (3.6 V with the kit's safe-operating-area check) and `make dcsweep` (leaf-cell DC sweep at ss_cold) are runs made by hand. Their results are in the datasheet, `doc/design_notes.rst` and `doc/design_review.rst`. `make corners` and `make mismatch` print every bench at the outer corners, without and with mismatch, while designing.
 
-The project needs these tools: ngspice 45 with OSDI, xschem, Magic, Icarus Verilog 13, Verilator 5, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make records` and `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. `make test`, which `.ci/run` runs, judges both configurations at once under `--release` and then prints the runs and seconds per run of every bench (`benches/runtimes.py`). On this tree `.ci/run` passed on a clean clone with an empty HOME in 2774 s on 8 cores, over the 30 minutes that the specification aims at. The drawn configuration's ac runs (105, with 20 seeds at five corners) and its five step runs take most of that time, and `signoff/pending` lists it (ci_time). The drawn configuration ends SIGNOFF PASS under `--release`. The schematic configuration ends SIGNOFF OPEN under `--release`, because servo_supply_step_low stands on `signoff/pending` as out of reach.
+The project needs these tools: ngspice 45 with OSDI, xschem, Magic, Icarus Verilog 13, Verilator 5, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make records` and `make plots`), Python with the klayout module, and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. `make test`, which `.ci/run` runs, judges both configurations at once under `--release` and then prints the runs and seconds per run of every bench (`benches/runtimes.py`). On this tree `.ci/run` passed on a clean clone with an empty HOME in 1225 s on 8 cores, inside the 30 minutes that the specification aims at, but the previous tree took 2774 s with the same runs. The drawn configuration's ac runs (105, with 20 seeds at five corners) and its five step runs take most of that time, and `signoff/pending` lists it as not held with margin (ci_time). The drawn configuration ends SIGNOFF PASS under `--release`. The schematic configuration ends SIGNOFF OPEN under `--release`, because servo_supply_step_low stands on `signoff/pending` as out of reach.
 
 ## Documents
 
